@@ -1,0 +1,419 @@
+"""Tests of scripts/iq_phase.py on synthetic ngspice wrdata files."""
+
+import importlib.util
+import math
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+SCRIPT = Path(__file__).resolve().parent.parent / "scripts" / "iq_phase.py"
+spec = importlib.util.spec_from_file_location("iq_phase", SCRIPT)
+iq_phase = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(iq_phase)
+
+F_GHZ = 2.6
+FREQUENCY = F_GHZ * 1e9
+OMEGA = 2 * math.pi * FREQUENCY
+PERIOD = 1 / FREQUENCY
+FIGURE = re.compile(r"^\s*[A-Za-z_]\w*\s*=\s*[-+.0-9]", re.MULTILINE)
+
+
+# wave file helpers
+
+def write_wave(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    lines = ["".join(f" {name:<15}" for name in names)]
+    lines += ["".join(f"{value: .8e} " for value in row) for row in data]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def jittered_time(stop, seed, per_period=100, warp=0.0):
+    """Variable-step time axis, denser on one half of each LO period when warp is set."""
+    rng = np.random.default_rng(seed)
+    count = int(1.5 * stop / PERIOD * per_period) + 10
+    uniform = np.concatenate(([0.0], np.cumsum(PERIOD / per_period * rng.uniform(0.6, 1.4, count))))
+    time = uniform + warp / OMEGA * (1 - np.cos(OMEGA * uniform))
+    time = time[time < stop]
+    return np.append(time, stop)
+
+
+def run(*arguments):
+    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)],
+                          capture_output=True, text=True, timeout=60)
+
+
+def run_inline(capsys, *arguments):
+    """Same as run, in this process, to keep the slow interpreter start-up off the minor cases."""
+    capsys.readouterr()
+    code = iq_phase.main([str(argument) for argument in arguments])
+    captured = capsys.readouterr()
+    return SimpleNamespace(returncode=code, stdout=captured.out, stderr=captured.err)
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE)}
+
+
+def assert_fails(result):
+    assert result.returncode != 0
+    assert not FIGURE.search(result.stdout)
+    assert result.stdout.strip() == ""
+    assert len(result.stderr.strip().splitlines()) == 1, result.stderr
+
+
+# sweep states
+
+def write_state(path, phase_deg, amplitude=0.3, lo_phase_deg=0.0, idd=-0.010, cm=1.3,
+                gate=(0.6, 0.6), negative_gate=None, seed=0, stop=2.6e-9, columns=None):
+    time = jittered_time(stop, seed, warp=0.5)
+    angle = OMEGA * time + math.radians(lo_phase_deg)
+    out_angle = angle + math.radians(phase_deg)
+    # Start-up at a wrong phase, well before the window
+    out_angle = np.where(time < 1.2e-9, out_angle + math.radians(60), out_angle)
+
+    gates = {}
+    for name, peak in zip(("gate_i", "gate_q"), gate):
+        shape = angle + (0 if name == "gate_i" else -math.pi / 2)
+        if name == negative_gate:
+            gates[name] = -peak * (np.cos(shape) + 0.1 * np.cos(2 * shape)) / 1.1
+        else:
+            gates[name] = peak * np.cos(shape)
+
+    wave = {
+        "time": time,
+        "lo": 0.45 * np.cos(angle),
+        "out": amplitude * np.cos(out_angle),
+        "gate_i": gates["gate_i"],
+        "gate_q": gates["gate_q"],
+        "cm": cm + 0.02 * np.sin(OMEGA * time),
+        "idd": idd + 0.002 * np.sin(OMEGA * time),
+    }
+    if columns is not None:
+        wave = {name: wave[name] for name in columns}
+    write_wave(path, wave)
+
+
+@pytest.mark.parametrize("phase_deg", [37.0, -122.0, 179.0])
+def test_state_phase_and_amplitude(tmp_path, phase_deg):
+    path = tmp_path / "state.txt"
+    write_state(path, phase_deg, amplitude=0.21, lo_phase_deg=-71.0, seed=3)
+    state = iq_phase.measure_state(path, FREQUENCY)
+    assert abs(iq_phase.wrap(state.phase_deg - phase_deg)) < 0.05
+    assert state.amplitude == pytest.approx(0.21, rel=2e-3)
+    assert state.swing == pytest.approx(0.42, rel=2e-3)
+
+
+def test_wrap():
+    assert iq_phase.wrap(180.0) == 180.0
+    assert iq_phase.wrap(-180.0) == 180.0
+    assert iq_phase.wrap(540.0) == 180.0
+    assert iq_phase.wrap(181.0) == -179.0
+    assert iq_phase.wrap(-190.0) == 170.0
+
+
+# Residuals after the offset is removed. Every value is paired with its negative,
+# so the circular mean is exactly the offset. The worst step is 0 to 1.
+RESIDUALS = {0: 6.0, 1: -3.0, 31: 3.0, 16: -6.0, 15: -1.5, 17: -1.5, 8: 1.5, 9: 1.5}
+LEVELS_DB = {12: -1.0, 20: 1.0, 7: 2.0}
+
+
+def sweep_plan(worst):
+    """Per-state settings with the worst state first (code 0) or last (code 31)."""
+    shift = 0 if worst == 0 else 1
+    # Near 180 degrees the errors wrap, which an arithmetic mean gets wrong
+    offset = -7.0 if worst == 0 else 177.0
+    residual = {(code - shift) % 32: value for code, value in RESIDUALS.items()}
+    levels = {**LEVELS_DB, worst: -2.0}
+    other = 31 - worst
+    states = []
+    for code in range(32):
+        state = {
+            "phase_deg": 11.25 * code + offset + residual.get(code, 0.0),
+            "amplitude": 0.3 * 10 ** (levels.get(code, 0.0) / 20),
+            "lo_phase_deg": 13.0 * code,
+            "idd": -0.0100,
+            "cm": 1.300 + 0.002 * math.sin(code),
+            "gate": (0.6, 0.6),
+            "seed": 100 * worst + code,
+        }
+        states.append(state)
+
+    states[worst]["idd"] = -0.0110
+    states[12]["idd"] = -0.0106
+    states[worst]["cm"] = 1.308
+    states[other]["cm"] = 1.296
+    gate_name = "gate_i" if worst == 0 else "gate_q"
+    states[worst]["gate"] = (0.45, 0.6) if worst == 0 else (0.6, 0.45)
+    states[worst]["negative_gate"] = gate_name
+    states[12]["gate"] = (0.6, 0.5) if worst == 0 else (0.5, 0.6)
+    return states
+
+
+def write_sweep(directory, worst):
+    directory.mkdir(parents=True, exist_ok=True)
+    for code, state in enumerate(sweep_plan(worst)):
+        write_state(directory / f"state_{code:02d}.txt", **state)
+    return directory
+
+
+@pytest.fixture(scope="module")
+def good_sweep(tmp_path_factory):
+    return write_sweep(tmp_path_factory.mktemp("sweep"), worst=31)
+
+
+@pytest.mark.parametrize("worst", [0, 31])
+def test_sweep_figures(tmp_path, worst):
+    directory = write_sweep(tmp_path / "sweep", worst)
+    result = run("sweep", directory, "--f-ghz", F_GHZ)
+    values = figures(result)
+
+    assert len(result.stdout.strip().splitlines()) == 8
+    assert set(values) == {"states_on_target", "phase_rms_deg", "amplitude_rms_db", "step_dev_deg",
+                           "swing_mvpp", "idd_ma", "gate_swing_mv", "cm_spread_mv"}
+    assert values["states_on_target"] == 30
+    assert values["phase_rms_deg"] == pytest.approx(math.sqrt(99 / 32), abs=0.01)
+    assert values["amplitude_rms_db"] == pytest.approx(math.sqrt(10 / 32), abs=0.005)
+    assert values["step_dev_deg"] == pytest.approx(9.0, abs=0.02)
+    assert values["swing_mvpp"] == pytest.approx(600 * 10 ** (-2 / 20), abs=1.0)
+    assert values["idd_ma"] == pytest.approx(11.0, abs=0.01)
+    assert values["gate_swing_mv"] == pytest.approx(450, abs=1.0)
+    assert values["cm_spread_mv"] == pytest.approx(12.0, abs=0.05)
+
+    rows = (directory / "phase_table.csv").read_text().splitlines()
+    assert rows[0] == "code,target_deg,phase_deg,error_deg,amplitude_mv"
+    assert len(rows) == 33
+    table = np.array([[float(field) for field in row.split(",")] for row in rows[1:]])
+    assert np.allclose(table[:, 1], 11.25 * np.arange(32))
+    shift = 0 if worst == 0 else 1
+    expected = [RESIDUALS.get((code + shift) % 32, 0.0) for code in range(32)]
+    assert np.allclose(table[:, 3], expected, atol=0.05)
+
+
+# sweep failures
+
+def corrupt_line(path, line, text):
+    lines = path.read_text().splitlines()
+    lines[line] = text
+    path.write_text("\n".join(lines) + "\n")
+
+
+def replace_field(path, line, field, text):
+    lines = path.read_text().splitlines()
+    fields = lines[line].split()
+    fields[field] = text
+    lines[line] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def swap_times(path):
+    lines = path.read_text().splitlines()
+    lines[40], lines[41] = lines[41], lines[40]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def repeat_line(path):
+    lines = path.read_text().splitlines()
+    lines.insert(40, lines[40])
+    path.write_text("\n".join(lines) + "\n")
+
+
+def truncate_time(path):
+    lines = path.read_text().splitlines()
+    kept = [line for line in lines[1:] if float(line.split()[0]) < 2.0e-9]
+    path.write_text("\n".join([lines[0], *kept]) + "\n")
+
+
+def cut_last_line(path):
+    text = path.read_text().rstrip("\n")
+    path.write_text(text[:-30] + "\n")
+
+
+def drop_column(path):
+    write_state(path, 0.0, columns=("time", "lo", "out", "gate_i", "gate_q", "idd"))
+
+
+BREAKAGES = {
+    "missing file": lambda path: path.unlink(),
+    "missing column": drop_column,
+    "too short for the window": truncate_time,
+    "cut mid-line": cut_last_line,
+    "garbled value": lambda path: replace_field(path, 50, 2, "0.1x3"),
+    "garbled line": lambda path: corrupt_line(path, 60, "Error: no convergence"),
+    "nan": lambda path: replace_field(path, 70, 3, "nan"),
+    "short row": lambda path: corrupt_line(path, 80, " ".join(path.read_text().splitlines()[80].split()[:-1])),
+    "time not increasing": swap_times,
+    "time repeated": repeat_line,
+    "empty": lambda path: path.write_text(""),
+    "header only": lambda path: path.write_text(path.read_text().splitlines()[0] + "\n"),
+}
+
+
+CLI_BREAKAGES = ["missing file", "missing column", "too short for the window", "garbled line", "nan"]
+
+
+def broken_sweep(tmp_path, good_sweep, breakage):
+    directory = tmp_path / "sweep"
+    shutil.copytree(good_sweep, directory)
+    BREAKAGES[breakage](directory / ("state_31.txt" if breakage == "missing file" else "state_00.txt"))
+    return directory
+
+
+@pytest.mark.parametrize("breakage", CLI_BREAKAGES)
+def test_cli_rejects_bad_input(tmp_path, good_sweep, breakage):
+    assert_fails(run("sweep", broken_sweep(tmp_path, good_sweep, breakage), "--f-ghz", F_GHZ))
+
+
+@pytest.mark.parametrize("breakage", list(BREAKAGES))
+def test_sweep_rejects_bad_input(tmp_path, capsys, good_sweep, breakage):
+    assert_fails(run_inline(capsys, "sweep", broken_sweep(tmp_path, good_sweep, breakage), "--f-ghz", F_GHZ))
+
+
+def test_sweep_rejects_missing_directory(tmp_path, capsys):
+    assert_fails(run_inline(capsys, "sweep", tmp_path / "absent", "--f-ghz", F_GHZ))
+
+
+def test_bad_arguments_fail(capsys, good_sweep):
+    assert_fails(run_inline(capsys, "sweep", good_sweep))
+    assert_fails(run_inline(capsys, "sweep", good_sweep, "--f-ghz", "-1"))
+    assert_fails(run_inline(capsys, "settle", good_sweep / "state_00.txt", "--f-ghz", F_GHZ, "--codes", "0"))
+    assert_fails(run_inline(capsys, "settle", good_sweep / "state_00.txt", "--f-ghz", F_GHZ, "--codes", "0,32"))
+
+
+# settle file
+
+CODES = [0, 16, 9, 7, 31, 9]
+CLOCK_PERIOD = 1e-9
+EDGE = 50e-12
+DELAY = 0.1e-9
+HOLD = 0.8e-9
+FAST_TAU = 0.3e-9
+SLOW_TAU = 0.8e-9
+START_DEG = 23.0
+
+
+def clock(time):
+    phase = np.mod(time, CLOCK_PERIOD)
+    rising = np.clip(phase / EDGE, 0, 1)
+    falling = np.clip((phase - CLOCK_PERIOD / 2) / EDGE, 0, 1)
+    return 1.8 * (rising - falling)
+
+
+def strobe(time, edges, double):
+    corners, levels = [0.0], [0.0]
+    for index, edge in enumerate(edges):
+        rise = edge - 0.6 * CLOCK_PERIOD
+        fall = edge + (1.4 if index == double else 0.4) * CLOCK_PERIOD
+        corners += [rise, rise + EDGE, fall, fall + EDGE]
+        levels += [0.0, 1.8, 1.8, 0.0]
+    return np.interp(time, corners, levels)
+
+
+def settle_plan(slow, glitches, misses=None, codes=CODES):
+    """Update times, phase trajectory parameters and expected settle times."""
+    misses = misses or {}
+    edges = [3e-9 + 7e-9 * index + EDGE / 2 for index in range(len(codes) - 1)]
+    plan = []
+    current = START_DEG + 11.25 * codes[0]
+    for index, edge in enumerate(edges):
+        target = START_DEG + 11.25 * codes[index + 1] + misses.get(index, 0.0)
+        move = float(iq_phase.wrap(target - current))
+        glitch = glitches.get(index, 0.0)
+        tau = SLOW_TAU if index == slow else FAST_TAU
+        hold = HOLD if glitch else 0.0
+        remaining = abs(move) + glitch
+        # A one-period trailing average of an exponential crosses 2 degrees here
+        settle = DELAY + hold + tau * math.log(remaining * tau * (math.exp(PERIOD / tau) - 1) / (2 * PERIOD))
+        plan.append({"edge": edge, "from": current, "move": move, "glitch": glitch, "tau": tau,
+                     "hold": hold, "settle": settle})
+        current = current + move
+    return plan
+
+
+def write_settle(path, plan, double=2):
+    stop = plan[-1]["edge"] + 7e-9
+    time = jittered_time(stop, seed=7, per_period=64)
+    phase = np.full(time.shape, plan[0]["from"])
+    for step in plan:
+        start = step["edge"] + DELAY
+        direction = math.copysign(1.0, step["move"])
+        away = step["from"] - direction * step["glitch"]
+        target = step["from"] + step["move"]
+        held = (time >= start) & (time < start + step["hold"])
+        moving = time >= start + step["hold"]
+        phase[held] = away
+        phase[moving] = target - (target - away) * np.exp(-(time[moving] - start - step["hold"]) / step["tau"])
+
+    angle = OMEGA * time + math.radians(-40.0)
+    write_wave(path, {
+        "time": time,
+        "lo": 0.45 * np.cos(angle),
+        "out": 0.3 * np.cos(angle + np.radians(phase)),
+        "clk": clock(time),
+        "strobe": strobe(time, [step["edge"] for step in plan], double),
+    })
+
+
+def codes_text(codes=CODES):
+    return ",".join(map(str, codes))
+
+
+@pytest.mark.parametrize("worst", ["first", "last"])
+def test_settle_figures(tmp_path, worst):
+    if worst == "first":
+        plan = settle_plan(slow=0, glitches={1: 10.0, 4: 6.0})
+    else:
+        plan = settle_plan(slow=4, glitches={1: 6.0, 4: 10.0}, misses={2: 8.0})
+    expected = [step["settle"] for step in plan]
+    assert max(expected) - sorted(expected)[-2] > 0.5e-9
+
+    path = tmp_path / "settle.txt"
+    write_settle(path, plan)
+    values = figures(run("settle", path, "--f-ghz", F_GHZ, "--codes", codes_text()))
+    assert set(values) == {"settle_ns", "glitch_deg", "updates_off_target"}
+    # The one-period correlation ripples by about 0.1 degree while the phase moves,
+    # which moves the 2 degree crossing by up to 0.05 ns on the slow update.
+    assert values["settle_ns"] == pytest.approx(1e9 * max(expected), abs=0.08)
+    assert values["glitch_deg"] == pytest.approx(10.0, abs=0.15)
+    assert values["updates_off_target"] == (0 if worst == "first" else 1)
+
+
+@pytest.fixture(scope="module")
+def good_settle(tmp_path_factory):
+    path = tmp_path_factory.mktemp("settle") / "settle.txt"
+    write_settle(path, settle_plan(slow=0, glitches={1: 10.0}))
+    return path
+
+
+@pytest.mark.parametrize("codes", [CODES + [3], CODES[:-1]])
+def test_settle_rejects_wrong_update_count(good_settle, codes):
+    assert_fails(run("settle", good_settle, "--f-ghz", F_GHZ, "--codes", codes_text(codes)))
+
+
+def test_settle_rejects_only_half_turns(tmp_path, capsys):
+    codes = [0, 16, 0, 16]
+    path = tmp_path / "settle.txt"
+    write_settle(path, settle_plan(slow=None, glitches={}, codes=codes), double=None)
+    assert_fails(run_inline(capsys, "settle", path, "--f-ghz", F_GHZ, "--codes", codes_text(codes)))
+
+
+def test_settle_rejects_late_settling(tmp_path, capsys):
+    plan = settle_plan(slow=4, glitches={})
+    plan[-1]["tau"] = 2e-9
+    path = tmp_path / "settle.txt"
+    write_settle(path, plan)
+    assert_fails(run_inline(capsys, "settle", path, "--f-ghz", F_GHZ, "--codes", codes_text()))
+
+
+def test_settle_rejects_missing_column(tmp_path, capsys, good_settle):
+    lines = good_settle.read_text().splitlines()
+    path = tmp_path / "settle.txt"
+    path.write_text("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
+    assert_fails(run_inline(capsys, "settle", path, "--f-ghz", F_GHZ, "--codes", codes_text()))
