@@ -16,7 +16,8 @@ xpb ib_buf pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48
 xpl ib_lim pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xpr ib_drv pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xpn nbias pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xpc vcas pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* three branches for vcas, which must recharge the switch gates quickly
+xpc vcas pgate vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 
 * tail diodes, one bias unit each
 xdb ib_buf ib_buf vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -26,10 +27,11 @@ xdr ib_drv ib_drv vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32
 * DAC unit replica
 xdn nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
-* Cascode gate: a steering-switch replica standing on 2 kohm, so an on
-* switch leaves about 0.2 V across its DAC unit.
-xdc vcas vcas cas_foot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xrc cas_foot vss vss sky130_fd_pr__res_high_po w=1.41 l=7.5
+* Cascode gate: a steering-switch replica at 300 uA standing on 670 ohm, so an
+* on switch leaves about 0.2 V across its DAC unit. The rail's own impedance
+* is about 1 kohm, so a code update's gate charge recovers in about 3 ns.
+xdc vcas vcas cas_foot vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+xrc cas_foot vss vss sky130_fd_pr__res_high_po w=2.85 l=4.6
 
 * Decoupling. About 0.8 pF on a tail net against 1 kohm of diode gives 1 ns,
 * inside the 2 ns the DAC line may take after a code update.
@@ -37,7 +39,7 @@ xcb ib_buf vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcl ib_lim vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcr ib_drv vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcn nbias vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-* vcas feeds the switch drivers' edges, so it gets a larger cap
-xcc vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* vcas feeds the switch drivers' edges, so it gets 2.9 pF
+xcc vcas vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 
 .ends bias

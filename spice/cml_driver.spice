@@ -15,8 +15,8 @@ xm_n out_p in_n src_n vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as
 * Degeneration between split tails keeps the stage linear up to the
 * interpolator's 0.45 V peak, because a limiting stage here would turn the
 * interpolator's harmonics into phase error. It carries no DC.
-* 200 ohm: 100 ohm a side plus 1/gm sets a gain near 1
-xrdeg src_p src_n vss sky130_fd_pr__res_high_po w=5.73 l=2.24
+* 140 ohm: 70 ohm a side plus 1/gm sets a gain near 1.2
+xrdeg src_p src_n vss sky130_fd_pr__res_high_po w=5.73 l=1.18
 
 * tails
 * 12 bias units, 1.2 mA a side
