@@ -195,6 +195,46 @@ def run_sweep(directory, frequency):
     return figures
 
 
+# one axis at a time
+
+AXIS_LEVELS = range(1, 16)
+AXIS_NAMES = ("i", "q")
+
+
+def run_axis(directory, frequency):
+    """Phase and gain of every magnitude and sign against the same sign's full scale."""
+    directory = Path(directory)
+    figures = {}
+    rows = ["axis,sign,magnitude,phase_deg,amplitude_mv,phase_vs_full_deg,gain_error_pct"]
+    table = [f"{'axis':>4} {'sign':>4} {'mag':>3} {'phase':>9} {'vs full':>8} {'gain %':>7}"]
+    for axis, name in enumerate(AXIS_NAMES):
+        spread = gain_error = 0.0
+        full_scale = []
+        for sign in (0, 1):
+            states = {level: measure_state(directory / f"axis_{axis}_{sign}_{level:02d}.txt", frequency)
+                      for level in AXIS_LEVELS}
+            top = states[AXIS_LEVELS[-1]]
+            full_scale.append(top.phase_deg)
+            for level, state in states.items():
+                offset = float(wrap(state.phase_deg - top.phase_deg))
+                gain = 100.0 * (state.amplitude / top.amplitude * AXIS_LEVELS[-1] / level - 1.0)
+                spread = max(spread, abs(offset))
+                gain_error = max(gain_error, abs(gain))
+                polarity = "+-"[sign]
+                rows.append(f"{name},{polarity},{level},{state.phase_deg:.4f},{1e3 * state.amplitude:.3f},"
+                            f"{offset:.4f},{gain:.3f}")
+                table.append(f"{name:>4} {polarity:>4} {level:>3} {state.phase_deg:>9.3f} {offset:>8.3f} {gain:>7.2f}")
+        figures[f"axis_{name}_spread_deg"] = spread
+        figures[f"axis_{name}_gain_error_pct"] = gain_error
+        figures[f"axis_{name}_sign_error_deg"] = abs(float(wrap(full_scale[1] - full_scale[0] - 180.0)))
+    try:
+        (directory / "axis_weights.csv").write_text("\n".join(rows) + "\n")
+    except OSError as error:
+        raise WaveError(f"{directory / 'axis_weights.csv'}: {error.strerror or 'cannot be written'}")
+    print("\n".join(table), file=sys.stderr)
+    return figures
+
+
 # settling after code updates
 
 def rising_edges(path, name, time, values):
@@ -341,6 +381,9 @@ def main(argv=None):
     sweep = modes.add_parser("sweep")
     sweep.add_argument("directory")
     sweep.add_argument("--f-ghz", dest="frequency", type=frequency_hz, required=True)
+    axis = modes.add_parser("axis")
+    axis.add_argument("directory")
+    axis.add_argument("--f-ghz", dest="frequency", type=frequency_hz, required=True)
     settle = modes.add_parser("settle")
     settle.add_argument("file")
     settle.add_argument("--f-ghz", dest="frequency", type=frequency_hz, required=True)
@@ -350,6 +393,8 @@ def main(argv=None):
         arguments = parser.parse_args(argv)
         if arguments.mode == "sweep":
             figures = run_sweep(arguments.directory, arguments.frequency)
+        elif arguments.mode == "axis":
+            figures = run_axis(arguments.directory, arguments.frequency)
         else:
             figures = run_settle(arguments.file, arguments.frequency, arguments.codes)
     except WaveError as error:
