@@ -19,7 +19,7 @@ build/settle_sequence.vvp: tb/settle_sequence.sv rtl/phase_update.sv
 
 # 32-state phase table at the typical corner, both bands
 sweep: build
-	signoff sim signoff/phase_rotator.toml sweep --corner tt --at f_lo_ghz=1.3,2.6
+	signoff sim signoff/phase_rotator.toml sweep --corner tt --at f_lo_ghz=1.3,2.6 --samples 0
 	@for table in $$(find $(SWEEP_DIR) -name phase_table.csv | sort); do \
 		echo "== $$table"; column -s, -t < $$table; done
 

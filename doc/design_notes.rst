@@ -68,6 +68,29 @@ Output swing at ss_hot, 2.6 GHz
    the degeneration to 140 ohm (gain near 1.2), which gives 449.5 mVpp there
    and still keeps the driver linear over the interpolator's peak.
 
+Phase excursion on a two-sign update at 2.6 GHz (open)
+   The update from code 31 to code 9 swings the phase 13 to 18 deg outside
+   its arc at 2.6 GHz (settle, every corner) and 5 deg at most at 1.3 GHz.
+   A back-end testbench with ideal gate drive (tt, 2.6 GHz, the same step)
+   reproduces it and shows where it comes from. The period-averaged tail
+   currents through the switches move monotonically inside the arc, but each
+   quad passes a differential DC pulse of 0.4 to 0.6 mA for about 0.3 ns to
+   the loads, which is the charge of the switch edges and of the tail nodes
+   drawn through whichever quad device is on at that instant. The pulse lasts
+   less than one LO period, and a phase correlated over one period sees it as
+   an excursion. The weights never pass through another quadrant, so this is
+   not a quadrant glitch, but it misses the project's limit of one step.
+   Making both driver edges three times slower made it worse (66 deg at tt,
+   2.6 GHz), so the fix is left for the corner pass: less charge on the tail
+   nodes (dummy switches or smaller switches) rather than slower edges.
+
+Dump pairs load the output with a code-dependent conductance (open)
+   The same testbench shows the dump pairs passing about 0.2 mA of LO
+   fundamental into the loads. At 0.5 V across them they are near triode,
+   so their output conductance follows the dumped current, which changes
+   with code. That moves the output pole with code, and it is a candidate
+   contributor to the phase error left in the sweep.
+
 Phase of small weights (open)
    The axis bench shows a weight of 1 rotated by 12.6 deg against full scale
    and 15% high in gain at tt and 1.3 GHz, falling steadily to zero at 15.

@@ -72,7 +72,7 @@ results table of the README, from the run named there.
      - CPU time of a state was not measured and could have made the full run
        76 minutes.
      - Short transients (1.6 ns plus two periods, 64 steps a period). A state
-       takes about 1.4 s on one core at tt on the schematic.
+       takes about 1.6 s on one core at tt on the schematic.
      - CPU time recorded with each landing
    * - 8
      - moderate

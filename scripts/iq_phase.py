@@ -151,6 +151,15 @@ def measure_state(path, frequency):
                  cm=time_mean(time, wave["cm"], start, stop))
 
 
+def write_report(path, rows, table):
+    """CSV rows to a file next to the waves, and a readable table to stderr."""
+    try:
+        path.write_text("\n".join(rows) + "\n")
+    except OSError as error:
+        raise WaveError(f"{path}: {error.strerror or 'cannot be written'}")
+    print("\n".join(table), file=sys.stderr)
+
+
 # sweep over the 32 codes
 
 def sweep_figures(states):
@@ -187,11 +196,7 @@ def run_sweep(directory, frequency):
         rows.append(f"{code},{target:.2f},{state.phase_deg:.4f},{error:.4f},{1e3 * state.amplitude:.3f}")
         table.append(f"{code:>4} {target:>8.2f} {state.phase_deg:>9.3f} {error:>8.3f} "
                      f"{1e3 * state.amplitude:>8.2f} {1e3 * state.swing:>9.2f}")
-    try:
-        (directory / "phase_table.csv").write_text("\n".join(rows) + "\n")
-    except OSError as error:
-        raise WaveError(f"{directory / 'phase_table.csv'}: {error.strerror or 'cannot be written'}")
-    print("\n".join(table), file=sys.stderr)
+    write_report(directory / "phase_table.csv", rows, table)
     return figures
 
 
@@ -227,11 +232,7 @@ def run_axis(directory, frequency):
         figures[f"axis_{name}_spread_deg"] = spread
         figures[f"axis_{name}_gain_error_pct"] = gain_error
         figures[f"axis_{name}_sign_error_deg"] = abs(float(wrap(full_scale[1] - full_scale[0] - 180.0)))
-    try:
-        (directory / "axis_weights.csv").write_text("\n".join(rows) + "\n")
-    except OSError as error:
-        raise WaveError(f"{directory / 'axis_weights.csv'}: {error.strerror or 'cannot be written'}")
-    print("\n".join(table), file=sys.stderr)
+    write_report(directory / "axis_weights.csv", rows, table)
     return figures
 
 

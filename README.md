@@ -56,9 +56,11 @@ step at 2.6 GHz, on the update from code 31 to code 9. It stays within the
 quadrant the phase starts in, so it is not a quadrant glitch, and it is listed
 in `signoff/pending` with its cause.
 
-One state transient takes about 1.4 s of CPU on one core at tt on the
-schematic (`signoff sim signoff/phase_rotator.toml sweep --corner tt`, 43 s for
-the 32 states at 1.3 GHz).
+One state transient takes about 1.6 s of CPU on one core at tt and 1.3 GHz on
+the schematic, operating point and netlist reload included (ngspice on the
+sweep deck of the run above: 3.0 s for the first state with the model load,
+19.2 s for eleven). A whole `make test` took 12 minutes on 8 cores (70
+CPU-minutes), of which the sign-off run is almost all.
 
 ## Ports
 
