@@ -59,8 +59,8 @@ in `signoff/pending` with its cause.
 One state transient takes about 1.6 s of CPU on one core at tt and 1.3 GHz on
 the schematic, operating point and netlist reload included (ngspice on the
 sweep deck of the run above: 3.0 s for the first state with the model load,
-19.2 s for eleven). A whole `make test` took 12 minutes on 8 cores (70
-CPU-minutes), of which the sign-off run is almost all.
+19.2 s for eleven). A whole `.ci/run` in a clean clone took 10 min 43 s
+on 8 cores (65 CPU-minutes), of which the sign-off run is almost all.
 
 ## Ports
 
