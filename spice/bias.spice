@@ -28,8 +28,9 @@ xdr ib_drv ib_drv vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32
 xdn nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * Cascode gate: a steering-switch replica at 300 uA standing on 670 ohm, so an
-* on switch leaves about 0.2 V across its DAC unit. The rail's own impedance
-* is about 1 kohm, so a code update's gate charge recovers in about 3 ns.
+* on switch leaves about 0.2 V across its DAC unit. The switch drivers charge
+* their gates from this rail, and a large code update still pulls it down
+* about 50 mV for several ns (tt), which dips the amplitude but not the phase.
 xdc vcas vcas cas_foot vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
 xrc cas_foot vss vss sky130_fd_pr__res_high_po w=2.85 l=4.6
 

@@ -3,14 +3,15 @@
 * One register bit to one switch gate. The second inverter runs from vcas,
 * so an on switch sits at vcas and works as a saturated cascode. Its pull-up
 * has only vcas (about 0.95 V) of drive, so it is an lvt device sized to the
-* group. The pull-down is made about three times slower, so a group's new
-* switch is on before its old one lets go. Break before make would starve
-* the group's unit node and drop the current for a nanosecond or more.
+* group. The pull-down is a long device, so a group's new switch crosses
+* half way about 35 ps before its old one (tt, group 8). Break before make
+* would starve the group's unit node and drop the current for a nanosecond
+* or more.
 .subckt steer_driver vdd vss vcas bit gate weight=1
 * first inverter, scaled to the second stage's gates
 xn1 bitb bit vss vss sky130_fd_pr__nfet_01v8 w={0.5*weight} l=0.15 ad={0.145*weight} as={0.145*weight} pd={weight+0.58} ps={weight+0.58}
 xp1 bitb bit vdd vdd sky130_fd_pr__pfet_01v8 w={weight} l=0.15 ad={0.29*weight} as={0.29*weight} pd={2*weight+0.58} ps={2*weight+0.58}
-* about 150 ps up and 400 ps down at tt, for every group
+* about 190 ps up and 160 ps down (10 to 90%) at tt, group 8
 xn2 gate bitb vss vss sky130_fd_pr__nfet_01v8 w={0.42*weight} l=1 ad={0.1218*weight} as={0.1218*weight} pd={0.84*weight+0.58} ps={0.84*weight+0.58}
 xp2 gate bitb vcas vcas sky130_fd_pr__pfet_01v8_lvt w={2*weight} l=0.35 ad={0.58*weight} as={0.58*weight} pd={4*weight+0.58} ps={4*weight+0.58}
 .ends steer_driver
