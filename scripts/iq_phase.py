@@ -29,6 +29,8 @@ class WaveError(Exception):
 
 class State(NamedTuple):
     phase_deg: float
+    switch_deg: float
+    harmonic: float
     amplitude: float
     swing: float
     idd: float
@@ -121,6 +123,30 @@ def phasor(time, values, frequency, start, stop):
     return 2.0 * np.trapezoid(samples, grid) / (stop - start)
 
 
+def zero_crossings(time, values):
+    positive = values > 0
+    index = np.nonzero(positive[1:] != positive[:-1])[0]
+    fraction = values[index] / (values[index] - values[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index]), bool(positive[0])
+
+
+def switch_phasor(path, time, values, frequency, start, stop):
+    """Fundamental of sign(values), from the zero crossings interpolated between samples."""
+    span, samples = window(time, values, start, stop)
+    crossings, positive = zero_crossings(span, samples)
+    periods = int(round((stop - start) * frequency))
+    # A window of whole periods holds two crossings a period, give or take one at its ends
+    if abs(len(crossings) - 2 * periods) > 1:
+        raise WaveError(f"{path}: {len(crossings)} zero crossings of out in {periods} periods")
+
+    # sign(values) is piecewise constant, so its Fourier integral is a sum over segments
+    omega = 2.0 * np.pi * frequency
+    bounds = np.concatenate(([start], crossings, [stop]))
+    signs = np.where(np.arange(len(bounds) - 1) % 2 == 0, 1.0, -1.0) * (1.0 if positive else -1.0)
+    segments = (np.exp(-1j * omega * bounds[:-1]) - np.exp(-1j * omega * bounds[1:])) / (1j * omega)
+    return 2.0 * np.sum(signs * segments) / (stop - start)
+
+
 def check_density(path, time, start, stop, periods):
     count = int(np.count_nonzero((time >= start) & (time <= stop)))
     if count < MIN_SAMPLES_PER_PERIOD * periods:
@@ -141,9 +167,13 @@ def measure_state(path, frequency):
     if abs(lo) == 0 or abs(out) == 0:
         raise WaveError(f"{path}: no signal at the LO frequency")
     phase = float(wrap(np.degrees(np.angle(out) - np.angle(lo))))
+    switch = switch_phasor(path, time, wave["out"], frequency, start, stop)
+    harmonics = [abs(phasor(time, wave["out"], order * frequency, start, stop)) for order in (3, 5)]
 
     gate = min(np.max(np.abs(window(time, wave[name], start, stop)[1])) for name in ("gate_i", "gate_q"))
     return State(phase_deg=phase,
+                 switch_deg=float(wrap(np.degrees(np.angle(switch) - np.angle(lo)))),
+                 harmonic=float(np.hypot(*harmonics) / abs(out)),
                  amplitude=float(abs(out)),
                  swing=float(np.ptp(window(time, wave["out"], start, stop)[1])),
                  idd=time_mean(time, wave["idd"], start, stop),
@@ -162,11 +192,15 @@ def write_report(path, rows, table):
 
 # sweep over the 32 codes
 
+def residuals(phase):
+    error = wrap(phase - STEP_DEG * np.arange(len(phase)))
+    return wrap(error - circular_mean(error))
+
+
 def sweep_figures(states):
     phase = np.array([state.phase_deg for state in states])
-    codes = np.arange(len(states))
-    error = wrap(phase - STEP_DEG * codes)
-    residual = wrap(error - circular_mean(error))
+    residual = residuals(phase)
+    switch_residual = residuals(np.array([state.switch_deg for state in states]))
     level_db = 20.0 * np.log10([state.amplitude for state in states])
     steps = wrap(np.roll(phase, -1) - phase)
     means_cm = [state.cm for state in states]
@@ -174,6 +208,8 @@ def sweep_figures(states):
     figures = {
         "states_on_target": int(np.count_nonzero(np.abs(residual) <= HALF_STEP_DEG)),
         "phase_rms_deg": float(np.sqrt(np.mean(residual ** 2))),
+        "switch_phase_rms_deg": float(np.sqrt(np.mean(switch_residual ** 2))),
+        "harmonic_pct": 100.0 * max(state.harmonic for state in states),
         "amplitude_rms_db": float(np.sqrt(np.mean((level_db - level_db.mean()) ** 2))),
         "step_dev_deg": float(np.max(np.abs(steps - STEP_DEG))),
         "swing_mvpp": 1e3 * min(state.swing for state in states),
@@ -181,21 +217,24 @@ def sweep_figures(states):
         "gate_swing_mv": 1e3 * min(state.gate for state in states),
         "cm_spread_mv": 1e3 * (max(means_cm) - min(means_cm)),
     }
-    return figures, residual
+    return figures, residual, switch_residual
 
 
 def run_sweep(directory, frequency):
     directory = Path(directory)
     states = [measure_state(directory / f"state_{code:02d}.txt", frequency) for code in range(STATES)]
-    figures, residual = sweep_figures(states)
+    figures, residual, switch_residual = sweep_figures(states)
 
-    rows = ["code,target_deg,phase_deg,error_deg,amplitude_mv"]
-    table = [f"{'code':>4} {'target':>8} {'phase':>9} {'error':>8} {'amp mV':>8} {'swing mV':>9}"]
-    for code, (state, error) in enumerate(zip(states, residual)):
+    rows = ["code,target_deg,phase_deg,error_deg,amplitude_mv,switch_error_deg,harmonic_pct"]
+    table = [f"{'code':>4} {'target':>8} {'phase':>9} {'error':>8} {'amp mV':>8} {'swing mV':>9} "
+             f"{'switch':>8} {'h35 %':>6}"]
+    for code, (state, error, switch) in enumerate(zip(states, residual, switch_residual)):
         target = STEP_DEG * code
-        rows.append(f"{code},{target:.2f},{state.phase_deg:.4f},{error:.4f},{1e3 * state.amplitude:.3f}")
+        rows.append(f"{code},{target:.2f},{state.phase_deg:.4f},{error:.4f},{1e3 * state.amplitude:.3f},"
+                    f"{switch:.4f},{100 * state.harmonic:.3f}")
         table.append(f"{code:>4} {target:>8.2f} {state.phase_deg:>9.3f} {error:>8.3f} "
-                     f"{1e3 * state.amplitude:>8.2f} {1e3 * state.swing:>9.2f}")
+                     f"{1e3 * state.amplitude:>8.2f} {1e3 * state.swing:>9.2f} {switch:>8.3f} "
+                     f"{100 * state.harmonic:>6.2f}")
     write_report(directory / "phase_table.csv", rows, table)
     return figures
 

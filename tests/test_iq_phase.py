@@ -175,11 +175,15 @@ def test_sweep_figures(tmp_path, worst):
     result = run("sweep", directory, "--f-ghz", F_GHZ)
     values = figures(result)
 
-    assert len(result.stdout.strip().splitlines()) == 8
-    assert set(values) == {"states_on_target", "phase_rms_deg", "amplitude_rms_db", "step_dev_deg",
-                           "swing_mvpp", "idd_ma", "gate_swing_mv", "cm_spread_mv"}
+    assert len(result.stdout.strip().splitlines()) == 10
+    assert set(values) == {"states_on_target", "phase_rms_deg", "switch_phase_rms_deg", "harmonic_pct",
+                           "amplitude_rms_db", "step_dev_deg", "swing_mvpp", "idd_ma", "gate_swing_mv",
+                           "cm_spread_mv"}
     assert values["states_on_target"] == 30
     assert values["phase_rms_deg"] == pytest.approx(math.sqrt(99 / 32), abs=0.01)
+    # A pure sine crosses zero where its fundamental does
+    assert values["switch_phase_rms_deg"] == pytest.approx(math.sqrt(99 / 32), abs=0.01)
+    assert values["harmonic_pct"] < 0.1
     assert values["amplitude_rms_db"] == pytest.approx(math.sqrt(10 / 32), abs=0.005)
     assert values["step_dev_deg"] == pytest.approx(9.0, abs=0.02)
     assert values["swing_mvpp"] == pytest.approx(600 * 10 ** (-2 / 20), abs=1.0)
@@ -188,13 +192,97 @@ def test_sweep_figures(tmp_path, worst):
     assert values["cm_spread_mv"] == pytest.approx(12.0, abs=0.05)
 
     rows = (directory / "phase_table.csv").read_text().splitlines()
-    assert rows[0] == "code,target_deg,phase_deg,error_deg,amplitude_mv"
+    assert rows[0] == "code,target_deg,phase_deg,error_deg,amplitude_mv,switch_error_deg,harmonic_pct"
     assert len(rows) == 33
     table = np.array([[float(field) for field in row.split(",")] for row in rows[1:]])
     assert np.allclose(table[:, 1], 11.25 * np.arange(32))
     shift = 0 if worst == 0 else 1
     expected = [RESIDUALS.get((code + shift) % 32, 0.0) for code in range(32)]
     assert np.allclose(table[:, 3], expected, atol=0.05)
+    assert np.allclose(table[:, 5], expected, atol=0.05)
+
+
+# phase of the fundamental of sign(out), which a switching mixer acts on
+
+def write_shaped_state(path, shape, lo_phase_deg=-71.0, seed=5):
+    """A state whose out is shape(angle of the LO), with every other column plain."""
+    time = jittered_time(2.6e-9, seed, warp=0.5)
+    angle = OMEGA * time + math.radians(lo_phase_deg)
+    write_wave(path, {
+        "time": time,
+        "lo": 0.45 * np.cos(angle),
+        "out": shape(angle),
+        "gate_i": 0.6 * np.cos(angle),
+        "gate_q": 0.6 * np.sin(angle),
+        "cm": np.full(time.shape, 1.3),
+        "idd": np.full(time.shape, -0.01),
+    })
+
+
+def square(angle, phase_deg, amplitude):
+    # About 15 ps edges, so every crossing falls on a ramp between two samples
+    return amplitude * np.clip(8 * np.cos(angle + math.radians(phase_deg)), -1, 1)
+
+
+@pytest.mark.parametrize("phase_deg", [37.0, -122.0, 179.0])
+@pytest.mark.parametrize("amplitude", [0.4, -0.4])
+def test_square_wave_switch_phase(tmp_path, phase_deg, amplitude):
+    path = tmp_path / "state.txt"
+    write_shaped_state(path, lambda angle: square(angle, phase_deg, amplitude))
+    time = iq_phase.read_wave(path, ("time", "out"))
+    crossings, _ = iq_phase.zero_crossings(time["time"], time["out"])
+    assert not np.any(np.isin(crossings, time["time"]))
+
+    state = iq_phase.measure_state(path, FREQUENCY)
+    expected = phase_deg + (0.0 if amplitude > 0 else 180.0)
+    assert abs(iq_phase.wrap(state.switch_deg - expected)) < 0.02
+    # The correlation samples the sharp edges, so it is looser here
+    assert abs(iq_phase.wrap(state.phase_deg - expected)) < 0.1
+
+
+def write_harmonic_sweep(directory, third, turning):
+    """32 states with a third harmonic that turns against the code, or stays locked to it."""
+    directory.mkdir()
+    for code in range(32):
+        phase = math.radians(11.25 * code + 20.0)
+        third_phase = (-phase if turning else 3 * phase) + math.radians(40.0)
+        write_shaped_state(directory / f"state_{code:02d}.txt",
+                           lambda angle: 0.3 * (np.cos(angle + phase) + third * np.cos(3 * angle + third_phase)),
+                           lo_phase_deg=7.0 * code, seed=code)
+    return directory
+
+
+@pytest.mark.parametrize("third", [0.04, 0.08])
+def test_turning_third_harmonic(tmp_path, capsys, third):
+    values = figures(run_inline(capsys, "sweep", write_harmonic_sweep(tmp_path / "sweep", third, True),
+                                "--f-ghz", F_GHZ))
+    assert values["switch_phase_rms_deg"] == pytest.approx(math.degrees(third / math.sqrt(2)), rel=0.01)
+    assert values["phase_rms_deg"] < 0.02
+    assert values["harmonic_pct"] == pytest.approx(100 * third, rel=0.02)
+    assert values["states_on_target"] == 32
+
+
+def test_locked_third_harmonic(tmp_path, capsys):
+    values = figures(run_inline(capsys, "sweep", write_harmonic_sweep(tmp_path / "sweep", 0.08, False),
+                                "--f-ghz", F_GHZ))
+    assert values["switch_phase_rms_deg"] < 0.02
+    assert values["harmonic_pct"] == pytest.approx(8.0, rel=0.02)
+
+
+SWITCH_BREAKAGES = {
+    # a DC offset larger than the swing never crosses zero
+    "no crossing": lambda angle: 0.3 + 0.2 * np.cos(angle),
+    # a ripple at eight times the LO adds crossings around each one
+    "extra crossings": lambda angle: 0.05 * np.cos(angle) + 0.2 * np.cos(8 * angle),
+}
+
+
+@pytest.mark.parametrize("breakage", list(SWITCH_BREAKAGES))
+def test_switch_phase_rejects_garbled_out(tmp_path, capsys, good_sweep, breakage):
+    directory = tmp_path / "sweep"
+    shutil.copytree(good_sweep, directory)
+    write_shaped_state(directory / "state_05.txt", SWITCH_BREAKAGES[breakage])
+    assert_fails(run_inline(capsys, "sweep", directory, "--f-ghz", F_GHZ))
 
 
 # sweep failures
