@@ -3,12 +3,22 @@
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 SWEEP_DIR := build/signoff/phase_rotator.sim.sweep/spec/sweep
+JOBS ?= $(shell nproc)
 
-.PHONY: all build sweep test script-tests signoff pending clean
+.PHONY: all build bands mismatch sweep test script-tests signoff pending clean
 
 all: sweep
 
-build: build/steer_table.inc build/settle_sequence.vvp
+LAYOUTS := build/gds/interpolator.gds build/gds/dac_array.gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+build: build/steer_table.inc build/settle_sequence.vvp $(LAYOUTS)
+
+# Each drawing script writes build/gds/CELL.gds from the project root
+build/gds/%.gds: layout/%.tcl
+	mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/gds/$*.log 2>&1 || { tail -20 build/gds/$*.log; exit 1; }
+	test -s $@
 
 build/steer_table.inc: scripts/steer_table.py tb/steer_table_tb.sv rtl/phase_update.sv
 	python3 scripts/steer_table.py --out $@
@@ -22,6 +32,23 @@ sweep: build
 	signoff sim signoff/phase_rotator.toml sweep --corner tt --at f_lo_ghz=1.3,2.6 --samples 0
 	@for table in $$(find $(SWEEP_DIR) -name phase_table.csv | sort); do \
 		echo "== $$table"; column -s, -t < $$table; done
+
+# Every corner at both band edges and centres; the table goes to the README
+BAND_GHZ := 1.1,1.3,1.5,2.2,2.6,3.0
+bands: build
+	signoff sim signoff/phase_rotator.toml sweep --corner tt,ss_hot,ss_cold,ff_cold \
+		--at f_lo_ghz=$(BAND_GHZ) --samples 0 -j $(JOBS) --out build/bands > build/bands.log
+	python3 scripts/band_table.py build/bands/spec/sweep \
+		--limits signoff/phase_rotator.limits.toml signoff/phase_rotator.toml > build/bands.md
+	cat build/bands.md
+
+# Ten fixed-seed mismatch samples at tt in both bands
+mismatch: build
+	signoff sim signoff/phase_rotator.toml sweep --corner tt --at f_lo_ghz=1.3,2.6 \
+		--samples 10 -j $(JOBS) --out build/mismatch > build/mismatch.log
+	python3 scripts/band_table.py build/mismatch/spec/sweep \
+		--limits signoff/phase_rotator.limits.toml signoff/phase_rotator.toml > build/mismatch.md
+	cat build/mismatch.md
 
 script-tests:
 	python3 -m pytest -q tests

@@ -45,6 +45,7 @@ class Update(NamedTuple):
     settle: float
     glitch_deg: float | None
     off_target: bool
+    held: bool
 
 
 def wrap(degrees):
@@ -353,11 +354,16 @@ def run_settle(path, frequency, codes):
         final_deg = final_before(stop)
         span = (times >= moment) & (times < stop)
 
-        unsettled = span & (np.abs(wrap(phase - final_deg)) > SETTLE_BAND_DEG)
-        settle = float(times[unsettled].max() - moment) if np.any(unsettled) else 0.0
-        if stop - (moment + settle) < HOLD_PERIODS * period:
-            raise WaveError(f"{path}: update at {moment * 1e9:.3f} ns is not settled for "
-                            f"{HOLD_PERIODS} periods before the next one")
+        outside = span & (np.abs(wrap(phase - final_deg)) > SETTLE_BAND_DEG)
+        settle = float(times[outside].max() - moment) if np.any(outside) else 0.0
+
+        # An update that has not held within the band for a few periods before
+        # the next one has no final phase to measure against. It is given the
+        # whole interval as its settling time, which is a lower bound, and
+        # counts as off target.
+        held = stop - (moment + settle) >= HOLD_PERIODS * period
+        if not held:
+            settle = stop - moment
 
         # A half-turn has no unique arc, so it gets no glitch figure
         glitch = None
@@ -365,7 +371,8 @@ def run_settle(path, frequency, codes):
             glitch = distance_outside(phase[span], previous_deg, final_deg)
 
         miss = wrap(wrap(final_deg - start_deg) - STEP_DEG * (code - codes[0]))
-        results.append(Update(moment, code, final_deg, settle, glitch, bool(abs(miss) > HALF_STEP_DEG)))
+        results.append(Update(moment, code, final_deg, settle, glitch,
+                              bool(abs(miss) > HALF_STEP_DEG) or not held, held))
         previous_deg = final_deg
 
     glitches = [update.glitch_deg for update in results if update.glitch_deg is not None]
@@ -378,13 +385,15 @@ def run_settle(path, frequency, codes):
         glitch = "-" if update.glitch_deg is None else f"{update.glitch_deg:.3f}"
         table.append(f"{update.time * 1e9:>9.3f} {update.code:>4} {update.final_deg:>9.3f} "
                      f"{float(wrap(update.final_deg - start_deg)):>9.3f} {update.settle * 1e9:>9.3f} "
-                     f"{glitch:>7} {'miss' if update.off_target else 'ok':>6}")
+                     f"{glitch:>7} {'miss' if update.off_target else 'ok':>6}"
+                     f"{'' if update.held else '  not settled'}")
     print("\n".join(table), file=sys.stderr)
 
     return {
         "settle_ns": 1e9 * max(update.settle for update in results),
         "glitch_deg": max(glitches),
         "updates_off_target": sum(update.off_target for update in results),
+        "updates_unsettled": sum(not update.held for update in results),
     }
 
 

@@ -1,7 +1,7 @@
 * Cartesian interpolator: two Gilbert quads summed into shared loads
 
 .subckt interpolator vdd vss i_p i_n q_p q_n out_p out_n
-+ ti_p ti_n tq_p tq_n dump_i dump_q
++ ti_p ti_n tq_p tq_n dump_i dump_q dump_g
 
 * loads
 * 200 ohm: 1.5 mA mean per side drops 0.3 V, and the pole with about 120 fF sits above 6 GHz
@@ -27,11 +27,13 @@ xqa_n out_n q_n tq_p vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as
 xqb_p out_n q_p tq_n vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xqb_n out_p q_n tq_n vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
-* Dump pairs. Gates at vdd split the dumped current equally into both
-* loads, so load current and output common mode do not move with code.
-xdi_p out_p vdd dump_i vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xdi_n out_n vdd dump_i vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xdq_p out_p vdd dump_q vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xdq_n out_n vdd dump_q vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+* Dump pairs. They split the dumped current equally into both loads, so
+* load current and output common mode do not move with code. Their gates
+* sit at the quads' gate common mode (dump_g), which holds each dump node
+* with the tails and keeps the devices out of triode.
+xdi_p out_p dump_g dump_i vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xdi_n out_n dump_g dump_i vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xdq_p out_p dump_g dump_q vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xdq_n out_n dump_g dump_q vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
 .ends interpolator

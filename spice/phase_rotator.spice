@@ -13,22 +13,22 @@
 + si0 si1 si2 si3 si4 si5 si6 si7 si8 si9 si10 si11
 + sq0 sq1 sq2 sq3 sq4 sq5 sq6 sq7 sq8 sq9 sq10 sq11
 
-xbias vdd vss iref ib_buf ib_lim ib_drv nbias vcas bias
+xbias vdd vss iref ib_buf ib_lim ib_drv nbias dump_g bias
 
 * LO path
 xbuf vdd vss lo_p lo_n buf_p buf_n ib_buf lo_buffer
 xppf vdd vss buf_p buf_n pi_p pi_n pq_p pq_n band polyphase
 xlim_i vdd vss pi_p pi_n gi_p gi_n ib_lim iq_limiter
 xlim_q vdd vss pq_p pq_n gq_p gq_n ib_lim iq_limiter
-xint vdd vss gi_p gi_n gq_p gq_n mid_p mid_n ti_p ti_n tq_p tq_n dump_i dump_q interpolator
-xdrv vdd vss mid_p mid_n out_p out_n ib_drv cml_driver
+xint vdd vss gi_p gi_n gq_p gq_n mid_p mid_n ti_p ti_n tq_p tq_n dump_i dump_q dump_g interpolator
+xdrv vdd vss mid_p mid_n out_p out_n ib_drv band cml_driver
 
 * weights
-xarr_i vss nbias bi0 bi1 bi2 bi3 dac_array
-xarr_q vss nbias bq0 bq1 bq2 bq3 dac_array
-xsteer_i vdd vss vcas bi0 bi1 bi2 bi3
+xarr_i vss nbias bi0 bi1 bi2 bi3 ti_p ti_n dac_array
+xarr_q vss nbias bq0 bq1 bq2 bq3 tq_p tq_n dac_array
+xsteer_i vdd vss bi0 bi1 bi2 bi3
 + si0 si1 si2 si3 si4 si5 si6 si7 si8 si9 si10 si11 ti_p ti_n dump_i dac_steer
-xsteer_q vdd vss vcas bq0 bq1 bq2 bq3
+xsteer_q vdd vss bq0 bq1 bq2 bq3
 + sq0 sq1 sq2 sq3 sq4 sq5 sq6 sq7 sq8 sq9 sq10 sq11 tq_p tq_n dump_q dac_steer
 
 * Estimated wire loads, 2 fF per 10 um of route. They go when a block is
@@ -77,6 +77,5 @@ cw_ib_buf ib_buf vss 20f
 cw_ib_lim ib_lim vss 20f
 cw_ib_drv ib_drv vss 20f
 cw_nbias nbias vss 20f
-cw_vcas vcas vss 20f
 
 .ends phase_rotator

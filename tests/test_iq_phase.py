@@ -465,7 +465,8 @@ def test_settle_figures(tmp_path, worst):
     path = tmp_path / "settle.txt"
     write_settle(path, plan)
     values = figures(run("settle", path, "--f-ghz", F_GHZ, "--codes", codes_text()))
-    assert set(values) == {"settle_ns", "glitch_deg", "updates_off_target"}
+    assert set(values) == {"settle_ns", "glitch_deg", "updates_off_target", "updates_unsettled"}
+    assert values["updates_unsettled"] == 0
     # The one-period correlation ripples by about 0.1 degree while the phase moves,
     # which moves the 2 degree crossing by up to 0.05 ns on the slow update.
     assert values["settle_ns"] == pytest.approx(1e9 * max(expected), abs=0.08)
@@ -492,12 +493,18 @@ def test_settle_rejects_only_half_turns(tmp_path, capsys):
     assert_fails(run_inline(capsys, "settle", path, "--f-ghz", F_GHZ, "--codes", codes_text(codes)))
 
 
-def test_settle_rejects_late_settling(tmp_path, capsys):
-    plan = settle_plan(slow=4, glitches={})
-    plan[-1]["tau"] = 2e-9
+@pytest.mark.parametrize("late", [1, 4])
+def test_settle_late_update_takes_whole_interval(tmp_path, capsys, late):
+    plan = settle_plan(slow=None, glitches={})
+    plan[late]["tau"] = 20e-9
     path = tmp_path / "settle.txt"
     write_settle(path, plan)
-    assert_fails(run_inline(capsys, "settle", path, "--f-ghz", F_GHZ, "--codes", codes_text()))
+    values = figures(run_inline(capsys, "settle", path, "--f-ghz", F_GHZ, "--codes", codes_text()))
+    stop = plan[late + 1]["edge"] if late + 1 < len(plan) else plan[-1]["edge"] + 7e-9
+    # The update's own edge is taken from the clock file, half an edge off the plan's
+    assert values["settle_ns"] == pytest.approx(1e9 * (stop - plan[late]["edge"]), abs=0.05)
+    assert values["updates_unsettled"] == 1
+    assert values["updates_off_target"] >= 1
 
 
 def test_settle_rejects_missing_column(tmp_path, capsys, good_settle):
