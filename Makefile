@@ -5,7 +5,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 SWEEP_DIR := build/signoff/phase_rotator.sim.sweep/spec/sweep
 JOBS ?= $(shell nproc)
 
-.PHONY: all build bands mismatch sweep test script-tests signoff pending clean
+.PHONY: all build bands crossed mismatch sweep test script-tests signoff pending clean
 
 all: sweep
 
@@ -49,6 +49,18 @@ mismatch: build
 	python3 scripts/band_table.py build/mismatch/spec/sweep \
 		--limits signoff/phase_rotator.limits.toml signoff/phase_rotator.toml > build/mismatch.md
 	cat build/mismatch.md
+
+# Crossed corners, once outside CI; figures are printed, none is judged
+crossed: build
+	signoff sim tests/cases/crossed_corners.toml sweep input_chain --at f_lo_ghz=1.3,2.6 \
+		-j $(JOBS) --out build/crossed > build/crossed.log
+	signoff sim tests/cases/crossed_corners.toml settle --at f_lo_ghz=2.6 -j $(JOBS) \
+		--out build/crossed_settle > build/crossed_settle.log
+	signoff sim tests/cases/crossed_corners.toml interpolator_iq dac_array_dc -j $(JOBS) \
+		--out build/crossed_blocks > build/crossed_blocks.log
+	python3 scripts/band_table.py build/crossed/spec/sweep \
+		--limits signoff/phase_rotator.limits.toml signoff/phase_rotator.toml > build/crossed.md
+	cat build/crossed.md
 
 script-tests:
 	python3 -m pytest -q tests

@@ -112,3 +112,103 @@ Measurement window
    A transient of exactly 1.5 ns plus two periods left the window a few
    femtoseconds short of the 1.5 ns start-up, which the phase script
    rightly refused. The transient now runs 1.6 ns plus two periods.
+
+Corners and the drawn core
+--------------------------
+
+Figures in this section come from short exploratory transients of the whole
+channel (signoff sim of the sweep deck on codes 0 to 7 only, one octant) or
+of the settle bench, on the schematic unless marked extracted. The 32-state
+figures of the finished channel are in the README with their runs.
+
+The quads make the third harmonic
+   The mixer acts on the zero crossings of the LO, so the phase that counts
+   is that of the fundamental of sign(out). With the first driver it was 5 to
+   10 deg RMS while the I/Q correlation phase stayed under 1.1 deg. The quad
+   gates carry only 1.6% of third harmonic (400 mV peak at tt and 1.3 GHz),
+   because the limiter load and the quads' gate capacitance already form a
+   pole near 2.6 GHz, but the interpolator output carries 18 to 23%. The
+   quads must switch hard for the output to follow the tail current, so the
+   harmonic is made there and cannot be removed at the limiter loads. We put
+   two band-switched poles after the interpolator (its own 200 ohm loads and
+   the driver's gain-stage load) and a limiting pair behind them. At tt and
+   1.3 GHz the switching phase error went from 7.6 to 0.9 deg.
+
+A degenerated gain stage could not reach the limiter
+   The first cut of the new driver had 200 ohm of degeneration in the gain
+   stage and a 20 um limiter pair. The limiter then barely limited, and the
+   swing was 389 mVpp at tt, 1.3 GHz and 252 mVpp at ss_hot, 2.6 GHz. We
+   removed the degeneration, raised the gain-stage load to 700 ohm and
+   widened both pairs (16 and 30 um), which gives 742 mVpp at ss_hot,
+   2.6 GHz. The poles ahead of the gain stage keep its input small enough
+   that its own compression does not matter.
+
+Third pole not taken
+   A passive third pole between the gain stage and the limiter (400 ohm with
+   40 fF plus 100 fF band-switched) cut the switching phase error at ff_cold
+   and 1.1 GHz from 2.4 to 1.3 deg, but it took the limiter out of limiting at
+   ss_hot: 401 mVpp at 1.5 GHz and an I/Q correlation error of 2.9 deg. It
+   was removed. The low band's lower edge at ff_cold is the weakest point of
+   the filter and is shown in the whole-band table.
+
+Faster limiter not taken
+   At ss_hot and 3.0 GHz the quads see only 220 to 240 mV of gate drive. A
+   limiter at 1.3 mA into 460 ohm raised it by 8 mV for 0.55 mA more supply,
+   and quads of 24 or 40 um moved the phase error there by +0.45 and -0.14 deg
+   at the cost of the low band. None of these was kept.
+
+Cascode steering switches starved the units
+   The cascode switches held their unit node near 0.19 V at tt, so the units
+   (Vdsat about 0.2 V) were at the edge of triode and delivered about 85 uA
+   instead of 100. Once the quads' body effect is counted the tails sit at
+   0.45 to 0.5 V at ss_cold, and a cascode plus a saturated unit no longer
+   fit under them. The switches are now driven rail to rail from vdd and work
+   in triode, so the unit node sits at the tail and the units keep 0.25 V of
+   margin. The vcas rail and its replica are gone. The cost is the units' and
+   the array's capacitance on the quads' common source, which shows at the
+   high band's top edge at ss_hot.
+
+Update excursion, attempts
+   The project row settle_glitch holds the phase outside the arc from old to
+   new code to one step (11.25 deg). The worst update is 31 to 9, where both
+   axes change sign. Each attempt below was run on the settle bench at tt.
+
+   1. Keep-alive units on both tails of each axis and the dump gates at the
+      quads' gate common mode, with the first (linear) driver: 24.1 deg at
+      2.6 GHz, against 18.4 before.
+   2. The limiting driver turns any dip of the interpolator's amplitude into a
+      full jump of the crossings: 108 deg at 2.6 GHz with cascode switches.
+      A neutralising cap from bit on each switch gate, which removed a 0.3 V
+      wrong-way kick of the gate, gave 113 deg.
+   3. A stronger pull-up and weaker pull-down in the steering driver, so that
+      the old and new switch gates cross near 0.7 V: 103 deg. Probing showed
+      the group's unit node dropping to 0.03 to 0.06 V during the crossover,
+      so the units fell out of saturation and the tail currents dipped and
+      bumped, which the quads pass as a differential pulse of up to 70 mV at
+      the interpolator output. Raising vcas by 0.1 to 0.2 V did not help (97
+      to 105 deg). Raising it to the rail, which puts the switches in triode,
+      gave 10.7 deg at 2.6 GHz and 35 deg at 1.3 GHz.
+   4. Triode switches driven from vdd, 2 um per unit: 25.0 deg at 2.6 GHz and
+      19.7 deg at 1.3 GHz (4 um per unit: 36.6 and 14.5 deg).
+   5. An edge-rate cap from bitb to each switch gate, which holds the gate
+      back at the start of its edge and stretches the crossover: 6.6 and
+      10.9 deg at 2.4 um per root of the weight, 7.1 and 7.6 deg at 3.4 um,
+      with settling at 1.9 to 2.4 ns. The second review showed that this cap
+      drives the gate about 0.8 V past both rails.
+   6. The same cap to vss, with the driver's pull-down lengthened from 2 to
+      4 um so that the old switch still lets go slowly: 2.6 deg at 2.6 GHz
+      and 4.1 deg at 1.3 GHz, settling in 1.8 to 2.2 ns. This is the design.
+      The same cap to vss with the 2 um pull-down gave 7.1 and 17.9 deg, and
+      a larger cap with it 10.6 and 15.6 deg.
+
+A settling slip the bench can see
+   The channel's phase is immune to slow common disturbances by design:
+   every bias line feeds both axes, so a slow node moves both weights
+   together and only the amplitude follows it. A steering pull-down ten
+   times longer (20 um) gave a settling time of 6.0 ns with the cascode
+   switches and 4.5 ns with triode ones (tt, 2.6 GHz), well inside 20 ns. The planted fault is therefore the edge-rate cap drawn
+   ten times too wide and long, a hundred times its value. The settle script
+   now gives an update that never holds within 2 deg before the next one the
+   whole interval as its settling time (a lower bound), where it used to stop
+   with an error, so that such a slip reads as a miss of the row and not as
+   a bench that cannot run.

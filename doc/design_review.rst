@@ -108,3 +108,128 @@ results table of the README, from the run named there.
        glitch_deg to one step at every corner. The I-to-Q skew of the routed
        register is not yet in the bench, because the flow is not built.
      - settle glitch_deg at every corner; routed skew pending
+
+Review of the changed plan
+--------------------------
+
+The first channel's switching phase error and its update excursion changed
+the architecture: a filtered, limiting driver, keep-alive currents on the
+tails, dump gates at the quads' gate common mode, and the drawn core. The
+changed plan was read against the specification by a reviewer who had no
+part in it. The reviewer worked cases by hand and in small ngspice runs of
+its own (ideal tail currents and gate drive, no filter or steering netlist),
+and reported these faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 40 30 27
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Covered by
+   * - 12
+     - serious
+     - The two poles miss a 5% harmonic budget at ff_cold, where the RC
+       spread of 1.74 times puts them highest: 7.3 to 8.6% third harmonic at
+       the limiter input, 3.0 deg switching error at 1.1 GHz and 2.5 deg at
+       2.2 GHz in the reviewer's runs.
+     - Held to the specification's 3.5 deg instead of the 2 deg budget. A
+       third pole brought ff_cold 1.1 GHz to 1.3 deg but took ss_hot out of
+       limiting (design notes), so it was not built. The stretch figure is
+       missed at the low band's lower edge only.
+     - switch_phase_rms at every corner, 1.3 and 2.6 GHz; whole-band table
+   * - 13
+     - serious
+     - The last pair never limits at ss_hot: small-signal gain 1.76, 90% of
+       full switching only at 0.36 V peak in, so the swing follows every
+       loss ahead of it (374 mVpp at 3.0 GHz in the plan's own channel).
+     - Gain stage undegenerated with a 700 ohm load, limiter pair widened to
+       30 um. The smallest swing at ss_hot is in the README.
+     - swing at ss_hot and ss_cold; whole-band table
+   * - 14
+     - serious
+     - The headroom stack does not close at ss_cold once the quads' body
+       effect is counted: Vgs 0.84 to 0.91 V puts the tails at 0.45 to
+       0.5 V, and a cascode switch over a saturated unit needs 0.62 V.
+     - The steering switches work in triode, driven from vdd, and the vcas
+       rail is gone. The unit node sits at the tail, 0.25 V above the units'
+       Vdsat. The second review below reads this change.
+     - sweep phase_rms and swing at ss_cold; dac_array weight_error
+   * - 15
+     - serious
+     - The update excursion is not fixed by the keep-alive (24.1 deg on 31 to
+       9 at 2.6 GHz), and an axis at magnitude 15 leaves its dump node
+       floating at 1.08 to 1.63 V.
+     - Five recorded attempts in the design notes. Triode switches with an
+       edge-rate cap on each switch gate bring the 31 to 9 update to 2.6 deg
+       at tt and 2.6 GHz. The floating dump node does no harm once a group
+       lands on it through a triode switch (the second review's runs show no
+       tail-current glitch when it does).
+     - settle glitch_deg (project row settle_glitch) at every corner
+   * - 16
+     - moderate
+     - The plan's supply items add to 12.5 mA, not the 11.7 mA it quoted.
+     - The measured figure stands: idd_ma is the bench's whole vdd source,
+       which also feeds the reference. The itemised budget was wrong.
+     - supply_current at tt
+   * - 17
+     - moderate
+     - Dropping every estimated wire load when the core is drawn would leave
+       the routes between drawn and schematic blocks unmodelled (tails, gate
+       nets, driver input), which moved ss_hot 3.0 GHz by 0.4 deg per 40 fF
+       of tail.
+     - The estimates on routes between blocks stay at the top level. The
+       extraction holds each drawn block's own wiring up to its ports.
+     - every whole-channel bench
+   * - 18
+     - minor
+     - Keep-alive units straight on the common source add 26.6 fF a tail.
+     - No cascode. With triode switches the group's units already sit on the
+       tail, and the measured phase error at 2.6 GHz stays in the README's
+       table.
+     - phase_rms at 2.6 GHz, every corner
+
+The second revision (triode steering switches driven from vdd, the vcas rail
+removed, an edge-rate cap on each switch gate, and the figures seen on the
+extracted core) was read by another reviewer who had no part in it, again
+with small ngspice runs of its own on a chosen quad size and gate drive.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 40 30 27
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Covered by
+   * - 19
+     - serious
+     - The edge-rate cap ran from bitb to the switch gate, so on every update
+       it bootstrapped the gate past both rails: 2.25 to 2.57 V on a gate
+       being released and -0.85 to -0.91 V on one being turned on, which put
+       2.5 to 2.85 V across the driver's pfet and forward-biased the
+       pull-down's drain junction by about 0.9 V.
+     - The cap goes from the gate to vss, and the pull-down is made longer
+       (L = 4 um) to keep the slow release. On the settle bench at tt this
+       gave 2.6 deg at 2.6 GHz and 4.1 deg at 1.3 GHz on the 31 to 9 update,
+       against 7.1 and 7.6 deg with the bitb cap.
+     - settle glitch_deg and settle_ns at every corner; the planted fault
+       steer_edge_cap_tenfold on settling
+   * - 20
+     - minor
+     - A 2 um triode switch is about 0.74 to 0.94 kohm a unit, not 40 ohm, so
+       a unit's node sits 66 to 94 mV below its tail. The units still keep
+       0.38 V at ss_cold against 0.17 V of saturation voltage.
+     - The comment in dac_steer gives the right figure.
+     - dac_array weight_error; sweep phase_rms at ss_cold
+   * - 21
+     - minor
+     - Figures over codes 0 to 7 alone cannot show the 32-state margin: the
+       negative tails carry no weighted current there, and an I/Q gain
+       imbalance shows at 0.32 of its 32-state size.
+     - Every figure in the README and the datasheet tables is a 32-state
+       figure. The 8-code runs are named as such in the design notes.
+     - sweep at every corner; whole-band table

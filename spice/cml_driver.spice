@@ -2,11 +2,13 @@
 
 .subckt cml_driver vdd vss in_p in_n out_p out_n ibias band
 
-* The quads switch hard, so the interpolator output carries about 25% of
+* The quads switch hard, so the interpolator output carries about 20% of
 * third harmonic that turns against the fundamental with code, and a
 * switching mixer acts on the zero crossings. Two band-switched poles near
 * the LO (the interpolator load and the gain-stage load) take it down before
 * the limiter, which then keeps the filtered crossings and sets the swing.
+* Everything ahead of the limiter stays linear, so the poles filter the
+* interpolator's harmonics and not harmonics of their own making.
 
 * band select, switches on for band = 0
 xminvp bandb band vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -14,10 +16,10 @@ xminvn bandb band vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.2
 
 * input pole on the interpolator's 200 ohm loads
 xcf_p in_p vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* 250 fF, pole near 2 GHz with the node's own 150 fF
+* 200 fF, pole near 2 GHz with the node's own capacitance
 xcf_n in_n vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcs_p in_p xs_p sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
-* 400 fF more in the low band, pole near 1 GHz
+* 560 fF more in the low band, pole near 1 GHz
 xcs_n in_n xs_n sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
 xms_p xs_p bandb vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 * about 20 ohm on at ss_cold, against 300 ohm of the cap at 1.3 GHz
@@ -27,21 +29,21 @@ xrs_p xs_p vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 xrs_n xs_n vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 
 * gain stage
-* W = 10 um at 0.6 mA a side
+* W = 16 um at 0.6 mA a side, undegenerated for gain
 xa_p a_n in_p sa vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xa_n a_p in_n sa vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 * 12 bias units, 1.2 mA
 xta sa ibias vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=24 ad=13.92 as=15.08 pd=103 ps=111.5
-* 700 ohm, 0.42 V drop
+* 700 ohm, 0.42 V drop, about 3 times gain ahead of the second pole
 xra_p vdd a_p vss sky130_fd_pr__res_high_po w=2.85 l=4.86
 xra_n vdd a_n vss sky130_fd_pr__res_high_po w=2.85 l=4.86
 
 * gain-stage load pole
 xcaf_p a_p vss sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
-* 120 fF, pole near 2 GHz
+* 45 fF, pole near 2 GHz with the limiter's gates
 xcaf_n a_n vss sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
 xcas_p a_p xa_p sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
-* 160 fF more in the low band
+* 165 fF more in the low band
 xcas_n a_n xa_n sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
 xmas_p xa_p bandb vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xmas_n xa_n bandb vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
@@ -49,7 +51,7 @@ xras_p xa_p vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 xras_n xa_n vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 
 * limiter
-* W = 20 um switches 2 mA fully with about 0.25 V in
+* W = 30 um, because a 20 um pair did not limit at ss_hot
 xb_p out_n a_p tb vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 xb_n out_p a_n tb vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 * 20 bias units, 2 mA

@@ -1,8 +1,8 @@
 * Steering switches of one DAC axis: each bit group to t_p, t_n or dump
 
 * One register bit to one switch gate. The switch is driven rail to rail
-* and works in triode, so the group's unit node sits at the tail and the
-* units keep their headroom. The pull-down is a long weak device, so a
+* and works in triode, so the group's unit node sits just below its tail
+* and the units keep their headroom. The pull-down is a long weak device, so a
 * group's new switch is well on before its old one lets go (make before
 * break). Break before make would starve the group's unit node and drop the
 * current for a nanosecond or more.
@@ -11,22 +11,24 @@
 xn1 bitb bit vss vss sky130_fd_pr__nfet_01v8 w={weight} l=0.15 ad={0.29*weight} as={0.29*weight} pd={2*weight+0.58} ps={2*weight+0.58}
 xp1 bitb bit vdd vdd sky130_fd_pr__pfet_01v8 w={2*weight} l=0.15 ad={0.58*weight} as={0.58*weight} pd={4*weight+0.58} ps={4*weight+0.58}
 * second inverter
-xn2 gate bitb vss vss sky130_fd_pr__nfet_01v8 w={0.42*weight} l=2 ad={0.1218*weight} as={0.1218*weight} pd={0.84*weight+0.58} ps={0.84*weight+0.58}
+xn2 gate bitb vss vss sky130_fd_pr__nfet_01v8 w={0.42*weight} l=4 ad={0.1218*weight} as={0.1218*weight} pd={0.84*weight+0.58} ps={0.84*weight+0.58}
 xp2 gate bitb vdd vdd sky130_fd_pr__pfet_01v8 w={2*weight} l=0.15 ad={0.58*weight} as={0.58*weight} pd={4*weight+0.58} ps={4*weight+0.58}
-* Edge-rate cap from bitb. It holds each switch gate back at the start of
-* its edge, so a group's current moves over a longer, smoother crossover.
-* Sharp crossovers left the 31 to 9 update 20 to 25 deg outside its arc at
-* tt, and this size brings it to about 7 deg.
-xce gate bitb sky130_fd_pr__cap_mim_m3_1 w={3.4*sqrt(weight)} l={3.4*sqrt(weight)}
+* Edge-rate cap. With the weak pull-down it stretches the old switch's
+* release (about 0.7 ns for group 8, by hand), so a group's current moves
+* over a smooth crossover. Sharp crossovers left the 31 to 9 update 20 to
+* 25 deg outside its arc at tt. It goes to vss, because a cap from bitb
+* drove the gate about 0.8 V past both rails.
+xce gate vss sky130_fd_pr__cap_mim_m3_1 w={3.4*sqrt(weight)} l={3.4*sqrt(weight)}
 .ends steer_driver
 
 .subckt dac_steer vdd vss b0 b1 b2 b3
 + s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 t_p t_n dump
 
 * Switch width follows the group weight at 2 um per 100 uA unit, about
-* 40 ohm a unit in triode, so a switch drops under 40 mV. Its channel sits
-* on the pairs' common source, so it is kept no wider than that. The drains
-* face the common source, so even finger counts share them.
+* 0.9 kohm a unit in triode with its source at the tail, so a unit's node
+* sits up to 0.1 V below its tail. Its channel sits on the pairs' common
+* source, so it is kept no wider than that. The drains face the common
+* source, so even finger counts share them.
 
 * group 1
 xd0 vdd vss s0 g0 steer_driver weight=1
