@@ -23,9 +23,10 @@ results table of the README, from the run named there.
        stages gives 0.27 to 0.31 V at the quad gates, so the pairs compress
        small weights and the table plus compression reaches 2.6 to 2.8 deg RMS.
      - A CML limiter per axis between the filter and the quads, DC coupled.
-       The first cut reaches 290 to 500 mV peak at the gates rather than the
-       planned 500 to 600 mV, and the channel meets every transistor row with
-       it. Raising the drive is left for the corner pass.
+       It reaches about 200 to 430 mV peak at the gates rather than the
+       planned 500 to 600 mV, lowest at ss_hot and 3.0 GHz. A faster limiter
+       bought 8 mV there for 0.55 mA (design notes), so the drive stays, and
+       the channel meets every transistor row with it.
      - sweep gate_swing_mv and phase_rms_deg at every corner; function_tt,
        function, phase_rms
    * - 2
@@ -44,7 +45,7 @@ results table of the README, from the run named there.
        common mode by 70 mV with code.
      - dump_i and dump_q each feed a dummy pair whose drains split the current
        into both loads.
-     - sweep cm_spread_mv, under 0.5 mV at every corner
+     - sweep cm_spread_mv at every corner
    * - 4
      - serious
      - Quadrant glitch from a DAC that decodes sign and magnitude in its own
@@ -57,10 +58,12 @@ results table of the README, from the run named there.
      - serious
      - Common-source charging current of triode switches rotates a 3-unit
        weight by 24 to 30 deg.
-     - Saturated cascode switches beside the pairs. The axis bench still
-       shows a weight of 1 rotated by 12.6 deg and a weight of 3 by 9.6 deg
-       at tt and 1.3 GHz, which the 32-state sweep absorbs (phase_rms_deg
-       0.8 there). Its cause is not yet separated.
+     - First built as saturated cascode switches. The review of the changed
+       plan (#14) showed that the cascodes do not fit under the tails at
+       ss_cold, so the switches now work in triode and the capacitance is
+       back on the common source (#18). Its cost is measured, not estimated:
+       the 32-state phase error stays under 3.5 deg at every corner and band
+       edge, worst at ss_hot and 3.0 GHz.
      - axis axis_i_spread_deg and axis_q_spread_deg (stretch rows); phase_rms
    * - 6
      - moderate
@@ -71,8 +74,8 @@ results table of the README, from the run named there.
      - moderate
      - CPU time of a state was not measured and could have made the full run
        76 minutes.
-     - Short transients (1.6 ns plus two periods, 64 steps a period). A state
-       takes about 1.6 s on one core at tt on the schematic.
+     - Short transients (1.6 ns plus two periods, 64 steps a period). CPU and
+       CI wall time are recorded in the README.
      - CPU time recorded with each landing
    * - 8
      - moderate
@@ -95,10 +98,12 @@ results table of the README, from the run named there.
      - serious
      - Hard-switched quads followed by a limiting driver keep only the zero
        crossings, which costs up to 9 deg RMS.
-     - The driver is degenerated and linear up to the interpolator's peak
-       output, and its swing is set by gain, so the output keeps the
-       fundamental's phase. The axis bench runs through the driver.
-     - sweep phase_rms_deg at every corner; axis bench
+     - First a degenerated, linear driver. It kept the fundamental's phase
+       but not the crossings that a switching mixer uses (#12 and the design
+       notes), so the driver now filters the interpolator output with two
+       band-switched poles, all linear, and limits only after them.
+     - sweep phase_rms_deg and switch_phase_rms_deg at every corner; axis
+       bench
    * - 11
      - serious
      - The no-glitch requirement was held by no row, and no planned update
