@@ -65,9 +65,14 @@ crossed: build
 script-tests:
 	python3 -m pytest -q tests
 
+# signoff shares its cores among the planted faults, so at one job a core
+# the settle fault's eight runs go in two waves. Twice the cores lets them
+# all start together.
+SIGNOFF_JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
+
 signoff: build
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
-		signoff run $$config || status=1; done; exit $$status
+		signoff run -j $(SIGNOFF_JOBS) $$config || status=1; done; exit $$status
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending

@@ -212,3 +212,16 @@ A settling slip the bench can see
    whole interval as its settling time (a lower bound), where it used to stop
    with an error, so that such a slip reads as a miss of the row and not as
    a bench that cannot run.
+
+Crossed corners
+   `make crossed` ran the sweep (1.3 and 2.6 GHz), the input-chain bench, the
+   settle bench (2.6 GHz) and both drawn blocks' benches once at five
+   crossings: ss at -20 C and 1.62 V with nominal passives, ss at 85 C and
+   1.62 V with low res and cap, ff at 85 C and 1.62 V with nominal and with
+   low passives, and ff at 85 C and 1.98 V with high res and cap. No block
+   stopped working and every row of the specification held (README). The
+   project's excursion row is missed at the last crossing, 12.9 deg on the
+   31 to 9 update at 2.6 GHz, where fast devices at 1.98 V shorten the
+   steering crossover again. It is listed rather than mended, because a
+   slower crossover moves every other corner, and the locked corners stay
+   under 9 deg.

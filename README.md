@@ -45,7 +45,8 @@ transistors, the interpolator and both DAC unit arrays as their extracted
 layouts (capacitance only) and the other blocks as schematics with estimated
 route loads. signoff prints such a mix as "on the schematic", because not
 every block is drawn yet. Run: `signoff run signoff/phase_rotator.toml`, part
-of `make test` (`.ci/run` in a clean clone of commit a9d5142), report in
+of `make test` (`.ci/run` in a clean clone of commit 6966db5, whose figures
+equal those of the earlier run of commit a9d5142), report in
 `build/signoff/phase_rotator/report.json`.
 
 | Figure | Limit | tt 1.3 | tt 2.6 | ss_hot 1.3 | ss_hot 2.6 | ss_cold 1.3 | ss_cold 2.6 | ff_cold 1.3 | ff_cold 2.6 |
@@ -63,16 +64,17 @@ of `make test` (`.ci/run` in a clean clone of commit a9d5142), report in
 
 The worst adjacent step as mean plus 3 sigma of the 10-sample mismatch run
 is 2.46 deg (limit 6), at tt and 2.6 GHz. Every binding row that is built is
-met. The stretch figures are missed at the slow corner: 2.26 deg for the I/Q
-correlation phase (ss_hot, 2.6 GHz) and 2.69 deg for the phase of sign(out)
-(ss_hot, 1.3 GHz). The axis bench (the phase of each magnitude of one axis
-against full scale, which the model will take) read 7.0 to 9.4 deg at tt in
-a run with its stretch rows; those rows are no longer in the sign-off run,
-which saves its CI time, and the bench is run by hand until the model takes
+met. The stretch figures of 2 deg are missed at the slow corners: the I/Q
+correlation phase at ss_hot (2.13 and 2.26 deg) and the phase of sign(out)
+at ss_hot (2.69 and 2.65 deg) and at ss_cold, 1.3 GHz (2.17 deg). The axis
+bench (the phase of each magnitude of one axis against full scale, which
+the model will take) read 7.0 to 9.4 deg at tt in the run of commit a9d5142,
+which still held its stretch rows. Those rows are no longer in the sign-off
+run, which saves CI time, and the bench is run by hand until the model takes
 it.
 
 The mismatch samples at tt give these extremes over the 10 samples (same
-run):
+run, and `make mismatch` gives the same):
 
 | Band | RMS phase error, I/Q correlation (deg) | RMS phase error of sign(out) (deg) | Smallest swing (mVpp) |
 |---|---|---|---|
@@ -199,7 +201,12 @@ line of `SIGNOFF PASS` from `signoff` is signed off. The drawn blocks end
 `SIGNOFF PASS`. The channel ends `SIGNOFF OPEN`: every row that is not met or
 not built yet stands in `signoff/pending` with its reason.
 
-CI_TIME
+A whole `.ci/run` in a clean clone of commit 6966db5 took 31 min 25 s on
+8 cores, of which the channel's sign-off took 30 min (21 min for its rows,
+9 min for the two planted faults) and the two drawn blocks 1 min. The
+settle fault's eight runs went in two waves of four there, because signoff
+shares its cores among the faults. `make test` now gives signoff twice the
+cores (`SIGNOFF_JOBS`), so that they start together.
 
 | Folder | Content |
 |---|---|
