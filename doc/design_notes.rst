@@ -163,8 +163,8 @@ Cascode steering switches starved the units
    instead of 100. Once the quads' body effect is counted the tails sit at
    0.45 to 0.5 V at ss_cold, and a cascode plus a saturated unit no longer
    fit under them. The switches are now driven rail to rail from vdd and work
-   in triode, so the unit node sits at the tail and the units keep 0.25 V of
-   margin. The vcas rail and its replica are gone. The cost is the units' and
+   in triode, so the unit node sits just below its tail and the units keep
+   about 0.2 V of margin at ss_cold. The vcas rail and its replica are gone. The cost is the units' and
    the array's capacitance on the quads' common source, which shows at the
    high band's top edge at ss_hot.
 

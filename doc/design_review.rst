@@ -159,8 +159,8 @@ and reported these faults.
        effect is counted: Vgs 0.84 to 0.91 V puts the tails at 0.45 to
        0.5 V, and a cascode switch over a saturated unit needs 0.62 V.
      - The steering switches work in triode, driven from vdd, and the vcas
-       rail is gone. The unit node sits at the tail, 0.25 V above the units'
-       Vdsat. The second review below reads this change.
+       rail is gone. The unit node sits just below its tail, at 0.38 V or
+       more at ss_cold against 0.17 V of Vdsat (second review's runs).
      - sweep phase_rms and swing at ss_cold; dac_array weight_error
    * - 15
      - serious
