@@ -4,6 +4,7 @@ SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 SWEEP_DIR := build/signoff/phase_rotator.sim.sweep/spec/sweep
 JOBS ?= $(shell nproc)
+comma := ,
 
 .PHONY: all build bands crossed mismatch sweep test script-tests signoff pending clean
 
@@ -33,34 +34,33 @@ sweep: build
 	@for table in $$(find $(SWEEP_DIR) -name phase_table.csv | sort); do \
 		echo "== $$table"; column -s, -t < $$table; done
 
+# A sweep run of signoff sim and its table of figures: $(1) output folder,
+# $(2) configuration, $(3) the sim arguments
+define sweep_table
+	signoff sim $(2) sweep $(3) -j $(JOBS) --out build/$(1) > build/$(1).log
+	python3 scripts/band_table.py build/$(1)/spec/sweep > build/$(1).md
+	cat build/$(1).md
+endef
+
 # Every corner at both band edges and centres; the table goes to the README
+BAND_CORNERS := tt,ss_hot,ss_cold,ff_cold
 BAND_GHZ := 1.1,1.3,1.5,2.2,2.6,3.0
 bands: build
-	signoff sim signoff/phase_rotator.toml sweep --corner tt,ss_hot,ss_cold,ff_cold \
-		--at f_lo_ghz=$(BAND_GHZ) --samples 0 -j $(JOBS) --out build/bands > build/bands.log
-	python3 scripts/band_table.py build/bands/spec/sweep \
-		--limits signoff/phase_rotator.limits.toml signoff/phase_rotator.toml > build/bands.md
-	cat build/bands.md
+	$(call sweep_table,bands,signoff/phase_rotator.toml,--corner $(BAND_CORNERS) --at f_lo_ghz=$(BAND_GHZ) --samples 0)
 
 # Ten fixed-seed mismatch samples at tt in both bands
 mismatch: build
-	signoff sim signoff/phase_rotator.toml sweep --corner tt --at f_lo_ghz=1.3,2.6 \
-		--samples 10 -j $(JOBS) --out build/mismatch > build/mismatch.log
-	python3 scripts/band_table.py build/mismatch/spec/sweep \
-		--limits signoff/phase_rotator.limits.toml signoff/phase_rotator.toml > build/mismatch.md
-	cat build/mismatch.md
+	$(call sweep_table,mismatch,signoff/phase_rotator.toml,--corner tt --at f_lo_ghz=1.3$(comma)2.6 --samples 10)
 
 # Crossed corners, once outside CI; figures are printed, none is judged
 crossed: build
-	signoff sim tests/cases/crossed_corners.toml sweep input_chain --at f_lo_ghz=1.3,2.6 \
-		-j $(JOBS) --out build/crossed > build/crossed.log
 	signoff sim tests/cases/crossed_corners.toml settle --at f_lo_ghz=2.6 -j $(JOBS) \
 		--out build/crossed_settle > build/crossed_settle.log
 	signoff sim tests/cases/crossed_corners.toml interpolator_iq dac_array_dc -j $(JOBS) \
 		--out build/crossed_blocks > build/crossed_blocks.log
-	python3 scripts/band_table.py build/crossed/spec/sweep \
-		--limits signoff/phase_rotator.limits.toml signoff/phase_rotator.toml > build/crossed.md
-	cat build/crossed.md
+	signoff sim tests/cases/crossed_corners.toml input_chain --at f_lo_ghz=1.3,2.6 -j $(JOBS) \
+		--out build/crossed_chain > build/crossed_chain.log
+	$(call sweep_table,crossed,tests/cases/crossed_corners.toml,--at f_lo_ghz=1.3$(comma)2.6)
 
 script-tests:
 	python3 -m pytest -q tests

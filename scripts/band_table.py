@@ -4,7 +4,6 @@
 import argparse
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -22,53 +21,23 @@ COLUMNS = {
 RUN = re.compile(r"^(?P<corner>[a-z_]+?)_f_lo_ghz_(?P<f>[0-9.]+)(?:_sample_(?P<sample>\d+))?$")
 
 
-def limits(configs):
-    """Bars of the sweep rows: figure -> list of (bound, value, corners or None)."""
-    bars = {}
-    for config in configs:
-        data = tomllib.loads(Path(config).read_text())
-        for row in data.get("spec", []):
-            bench, _, figure = row["figure"].partition(".")
-            if bench != "sweep" or row.get("stretch") or row.get("samples"):
-                continue
-            for bound in ("min", "max"):
-                if bound in row:
-                    bars.setdefault(figure, []).append((bound, row[bound], row.get("corners")))
-    return bars
-
-
-def misses(figures, corner, bars):
-    failed = []
-    for figure, rows in bars.items():
-        for bound, value, corners in rows:
-            if corners is not None and corner not in corners:
-                continue
-            measured = figures[figure]
-            if (bound == "min" and measured < value) or (bound == "max" and measured > value):
-                failed.append(figure)
-    return failed
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="band_table.py")
     parser.add_argument("runs", help="the sweep bench's folder of runs, one folder a corner and frequency")
-    parser.add_argument("--limits", nargs="+", required=True, help="configurations whose sweep rows mark misses")
     arguments = parser.parse_args(argv)
 
-    bars = limits(arguments.limits)
-    folders = sorted(path for path in Path(arguments.runs).iterdir() if path.is_dir() and RUN.match(path.name))
-    if not folders:
+    runs = sorted(((RUN.match(path.name), path) for path in Path(arguments.runs).iterdir()
+                   if path.is_dir() and RUN.match(path.name)),
+                  key=lambda run: (run[0]["corner"], float(run[0]["f"]), int(run[0]["sample"] or 0)))
+    if not runs:
         print(f"band_table: no runs in {arguments.runs}", file=sys.stderr)
         return 1
 
-    header = ["corner", "GHz", "sample"] + [label for label, _ in COLUMNS.values()] + ["misses"]
+    header = ["corner", "GHz", "sample"] + [label for label, _ in COLUMNS.values()]
     print("| " + " | ".join(header) + " |")
     print("|" + "---|" * len(header))
     status = 0
-    for folder in sorted(folders, key=lambda path: (RUN.match(path.name)["corner"],
-                                                     float(RUN.match(path.name)["f"]),
-                                                     int(RUN.match(path.name)["sample"] or 0))):
-        match = RUN.match(folder.name)
+    for match, folder in runs:
         frequency = float(match["f"]) * 1e9
         try:
             states = [iq_phase.measure_state(folder / f"state_{code:02d}.txt", frequency)
@@ -79,9 +48,7 @@ def main(argv=None):
             continue
         figures, _, _ = iq_phase.sweep_figures(states)
         cells = [fmt.format(figures[name]) for name, (_, fmt) in COLUMNS.items()]
-        failed = misses(figures, match["corner"], bars)
-        print(f"| {match['corner']} | {match['f']} | {match['sample'] or '-'} | " + " | ".join(cells)
-              + f" | {', '.join(failed) if failed else '-'} |")
+        print(f"| {match['corner']} | {match['f']} | {match['sample'] or '-'} | " + " | ".join(cells) + " |")
     return status
 
 

@@ -1,4 +1,4 @@
-* Binary-weighted DAC unit array, 15 units of 100 uA
+* Binary-weighted DAC unit array, 15 weighted and 4 keep-alive units of 100 uA
 
 .subckt dac_array vss nbias b0 b1 b2 b3 k_p k_n
 

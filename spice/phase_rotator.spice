@@ -31,8 +31,9 @@ xsteer_i vdd vss bi0 bi1 bi2 bi3
 xsteer_q vdd vss bq0 bq1 bq2 bq3
 + sq0 sq1 sq2 sq3 sq4 sq5 sq6 sq7 sq8 sq9 sq10 sq11 tq_p tq_n dump_q dac_steer
 
-* Estimated wire loads, 2 fF per 10 um of route. They go when a block is
-* drawn and its extracted netlist takes over.
+* Estimated wire loads, 2 fF per 10 um of route between blocks. A drawn
+* block's extraction holds only its own wiring up to its ports, so these
+* stay until the top level is drawn.
 
 * LO input pads to buffer, 50 um
 cw_lo_p lo_p vss 10f

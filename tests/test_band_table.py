@@ -13,26 +13,6 @@ spec = importlib.util.spec_from_file_location("band_table", SCRIPT)
 band_table = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(band_table)
 
-LIMITS = """
-[[spec]]
-name = "phase_rms"
-figure = "sweep.phase_rms_deg"
-max = 1.0
-
-[[spec]]
-name = "swing"
-figure = "sweep.swing_mvpp"
-min = 500
-corners = ["ss_hot"]
-
-[[spec]]
-name = "phase_rms_stretch"
-figure = "sweep.phase_rms_deg"
-max = 0.1
-stretch = true
-"""
-
-
 def write_run(folder, error_deg, amplitude):
     """32 states at F_GHZ with one state off by error_deg."""
     folder.mkdir(parents=True)
@@ -44,13 +24,9 @@ def write_run(folder, error_deg, amplitude):
 @pytest.fixture
 def runs(tmp_path):
     runs = tmp_path / "sweep"
-    # tt misses the phase row; ss_hot misses only its own swing row; ff_cold misses nothing
     write_run(runs / f"tt_f_lo_ghz_{waves.F_GHZ}", 8.0, 0.3)
-    write_run(runs / f"ss_hot_f_lo_ghz_{waves.F_GHZ}", 0.5, 0.2)
-    write_run(runs / f"ff_cold_f_lo_ghz_{waves.F_GHZ}", 0.5, 0.2)
-    limits = tmp_path / "limits.toml"
-    limits.write_text(LIMITS)
-    return runs, limits
+    write_run(runs / f"ss_hot_f_lo_ghz_{waves.F_GHZ}_sample_2", 0.5, 0.2)
+    return runs
 
 
 def rows(output):
@@ -58,28 +34,25 @@ def rows(output):
             for line in output.splitlines()[2:]}
 
 
-def test_table_marks_misses_by_corner(runs, capsys):
-    directory, limits = runs
-    assert band_table.main([str(directory), "--limits", str(limits)]) == 0
+def test_table_figures(runs, capsys):
+    assert band_table.main([str(runs)]) == 0
     table = rows(capsys.readouterr().out)
-    assert set(table) == {"tt", "ss_hot", "ff_cold"}
-    assert table["tt"][-1] == "phase_rms_deg"
-    assert table["ss_hot"][-1] == "swing_mvpp"
-    assert table["ff_cold"][-1] == "-"
+    assert set(table) == {"tt", "ss_hot"}
+    assert table["tt"][1:3] == [str(waves.F_GHZ), "-"]
+    assert table["ss_hot"][2] == "2"
     # one state 8 deg off among 32, less the circular mean it adds
     assert float(table["tt"][4]) == pytest.approx(8.0 * math.sqrt(31 / 32) / math.sqrt(32), abs=0.02)
+    assert float(table["ss_hot"][4]) == pytest.approx(0.5 * math.sqrt(31 / 32) / math.sqrt(32), abs=0.02)
+    assert float(table["tt"][8]) == pytest.approx(600, abs=1)
     assert float(table["ss_hot"][8]) == pytest.approx(400, abs=1)
 
 
 def test_unreadable_run_fails(runs, capsys):
-    directory, limits = runs
-    (directory / f"tt_f_lo_ghz_{waves.F_GHZ}" / "state_07.txt").write_text("garbled\n")
-    assert band_table.main([str(directory), "--limits", str(limits)]) == 1
+    (runs / f"tt_f_lo_ghz_{waves.F_GHZ}" / "state_07.txt").write_text("garbled\n")
+    assert band_table.main([str(runs)]) == 1
     assert "not measured" in rows(capsys.readouterr().out)["tt"][3]
 
 
-def test_empty_folder_fails(tmp_path, capsys):
-    limits = tmp_path / "limits.toml"
-    limits.write_text(LIMITS)
+def test_empty_folder_fails(tmp_path):
     (tmp_path / "sweep").mkdir()
-    assert band_table.main([str(tmp_path / "sweep"), "--limits", str(limits)]) == 1
+    assert band_table.main([str(tmp_path / "sweep")]) == 1

@@ -84,37 +84,38 @@ run; `make mismatch` gives the same):
 ### Whole band
 
 `make bands` sweeps all 32 states at every corner at both edges and the
-centre of each band. Every row of the specification holds at every point;
-nothing is missed. The table is from that run on commit 543cfef, whose
-steering driver differs from the present one only in its edge-rate cap and
-pull-down, which do not act in the static states of the sweep.
+centre of each band. Every row of the specification holds at every point,
+against the limits in the results table above. The table is from that run
+on commit 543cfef, whose steering driver differs from the present one only
+in its edge-rate cap and pull-down, which do not act in the static states of
+the sweep.
 
-| corner | GHz | states | phase deg | switch deg | ampl dB | step deg | swing mVpp | idd mA | misses |
-|---|---|---|---|---|---|---|---|---|---|
-| ff_cold | 1.1 | 32 | 1.27 | 1.83 | 0.10 | 2.01 | 836 | 12.33 | - |
-| ff_cold | 1.3 | 32 | 0.84 | 1.31 | 0.09 | 1.31 | 810 | 12.32 | - |
-| ff_cold | 1.5 | 32 | 0.64 | 1.14 | 0.10 | 1.35 | 774 | 12.31 | - |
-| ff_cold | 2.2 | 32 | 0.49 | 0.73 | 0.07 | 1.41 | 801 | 12.31 | - |
-| ff_cold | 2.6 | 32 | 0.72 | 0.89 | 0.06 | 1.48 | 769 | 12.30 | - |
-| ff_cold | 3.0 | 32 | 1.28 | 1.44 | 0.08 | 1.85 | 721 | 12.29 | - |
-| ss_cold | 1.1 | 32 | 1.28 | 1.82 | 0.10 | 1.60 | 931 | 10.73 | - |
-| ss_cold | 1.3 | 32 | 1.81 | 2.16 | 0.11 | 2.43 | 862 | 10.71 | - |
-| ss_cold | 1.5 | 32 | 1.60 | 1.88 | 0.22 | 2.38 | 768 | 10.69 | - |
-| ss_cold | 2.2 | 32 | 0.89 | 1.08 | 0.04 | 1.54 | 888 | 10.70 | - |
-| ss_cold | 2.6 | 32 | 1.36 | 1.70 | 0.08 | 2.06 | 823 | 10.68 | - |
-| ss_cold | 3.0 | 32 | 1.73 | 1.82 | 0.13 | 2.25 | 727 | 10.67 | - |
-| ss_hot | 1.1 | 32 | 1.61 | 2.26 | 0.19 | 1.68 | 908 | 11.13 | - |
-| ss_hot | 1.3 | 32 | 2.13 | 2.69 | 0.21 | 2.70 | 783 | 11.11 | - |
-| ss_hot | 1.5 | 32 | 2.24 | 1.97 | 0.32 | 2.84 | 638 | 11.10 | - |
-| ss_hot | 2.2 | 32 | 1.74 | 2.11 | 0.11 | 2.07 | 874 | 11.10 | - |
-| ss_hot | 2.6 | 32 | 2.26 | 2.65 | 0.18 | 2.51 | 723 | 11.09 | - |
-| ss_hot | 3.0 | 32 | 2.85 | 2.62 | 0.25 | 3.12 | 549 | 11.08 | - |
-| tt | 1.1 | 32 | 1.13 | 1.56 | 0.10 | 1.65 | 921 | 11.79 | - |
-| tt | 1.3 | 32 | 1.32 | 1.42 | 0.12 | 1.86 | 857 | 11.77 | - |
-| tt | 1.5 | 32 | 1.32 | 2.15 | 0.17 | 2.09 | 778 | 11.76 | - |
-| tt | 2.2 | 32 | 0.84 | 0.98 | 0.05 | 1.44 | 878 | 11.77 | - |
-| tt | 2.6 | 32 | 1.41 | 1.57 | 0.08 | 1.94 | 811 | 11.75 | - |
-| tt | 3.0 | 32 | 1.93 | 2.13 | 0.13 | 2.16 | 715 | 11.74 | - |
+| corner | GHz | states | phase deg | switch deg | ampl dB | step deg | swing mVpp | idd mA |
+|---|---|---|---|---|---|---|---|---|
+| ff_cold | 1.1 | 32 | 1.27 | 1.83 | 0.10 | 2.01 | 836 | 12.33 |
+| ff_cold | 1.3 | 32 | 0.84 | 1.31 | 0.09 | 1.31 | 810 | 12.32 |
+| ff_cold | 1.5 | 32 | 0.64 | 1.14 | 0.10 | 1.35 | 774 | 12.31 |
+| ff_cold | 2.2 | 32 | 0.49 | 0.73 | 0.07 | 1.41 | 801 | 12.31 |
+| ff_cold | 2.6 | 32 | 0.72 | 0.89 | 0.06 | 1.48 | 769 | 12.30 |
+| ff_cold | 3.0 | 32 | 1.28 | 1.44 | 0.08 | 1.85 | 721 | 12.29 |
+| ss_cold | 1.1 | 32 | 1.28 | 1.82 | 0.10 | 1.60 | 931 | 10.73 |
+| ss_cold | 1.3 | 32 | 1.81 | 2.16 | 0.11 | 2.43 | 862 | 10.71 |
+| ss_cold | 1.5 | 32 | 1.60 | 1.88 | 0.22 | 2.38 | 768 | 10.69 |
+| ss_cold | 2.2 | 32 | 0.89 | 1.08 | 0.04 | 1.54 | 888 | 10.70 |
+| ss_cold | 2.6 | 32 | 1.36 | 1.70 | 0.08 | 2.06 | 823 | 10.68 |
+| ss_cold | 3.0 | 32 | 1.73 | 1.82 | 0.13 | 2.25 | 727 | 10.67 |
+| ss_hot | 1.1 | 32 | 1.61 | 2.26 | 0.19 | 1.68 | 908 | 11.13 |
+| ss_hot | 1.3 | 32 | 2.13 | 2.69 | 0.21 | 2.70 | 783 | 11.11 |
+| ss_hot | 1.5 | 32 | 2.24 | 1.97 | 0.32 | 2.84 | 638 | 11.10 |
+| ss_hot | 2.2 | 32 | 1.74 | 2.11 | 0.11 | 2.07 | 874 | 11.10 |
+| ss_hot | 2.6 | 32 | 2.26 | 2.65 | 0.18 | 2.51 | 723 | 11.09 |
+| ss_hot | 3.0 | 32 | 2.85 | 2.62 | 0.25 | 3.12 | 549 | 11.08 |
+| tt | 1.1 | 32 | 1.13 | 1.56 | 0.10 | 1.65 | 921 | 11.79 |
+| tt | 1.3 | 32 | 1.32 | 1.42 | 0.12 | 1.86 | 857 | 11.77 |
+| tt | 1.5 | 32 | 1.32 | 2.15 | 0.17 | 2.09 | 778 | 11.76 |
+| tt | 2.2 | 32 | 0.84 | 0.98 | 0.05 | 1.44 | 878 | 11.77 |
+| tt | 2.6 | 32 | 1.41 | 1.57 | 0.08 | 1.94 | 811 | 11.75 |
+| tt | 3.0 | 32 | 1.93 | 2.13 | 0.13 | 2.16 | 715 | 11.74 |
 
 The weakest points are the high band's top edge at ss_hot (2.85 deg I/Q
 correlation, 549 mVpp), where the quads see only about 220 mV of gate drive
