@@ -45,8 +45,9 @@ transistors, the interpolator and both DAC unit arrays as their extracted
 layouts (capacitance only) and the other blocks as schematics with estimated
 route loads. signoff prints such a mix as "on the schematic", because not
 every block is drawn yet. Run: `signoff run signoff/phase_rotator.toml`, part
-of `make test` (`.ci/run` in a clean clone of commit 9b0b1a3, whose figures
-equal those of the earlier runs of commits a9d5142 and 6966db5), report in
+of `make test` (`.ci/run` in a clean clone of commit cf71653, whose figures
+equal those of the earlier runs of commits a9d5142, 6966db5 and 9b0b1a3),
+report in
 `build/signoff/phase_rotator/report.json`.
 
 | Figure | Limit | tt 1.3 | tt 2.6 | ss_hot 1.3 | ss_hot 2.6 | ss_cold 1.3 | ss_cold 2.6 | ff_cold 1.3 | ff_cold 2.6 |
@@ -202,13 +203,13 @@ line of `SIGNOFF PASS` from `signoff` is signed off. The drawn blocks end
 `SIGNOFF PASS`. The channel ends `SIGNOFF OPEN`: every row that is not met or
 not built yet stands in `signoff/pending` with its reason.
 
-A whole `.ci/run` in a clean clone of commit 9b0b1a3 took 28 min 4 s on
-8 cores: 21 min for the channel's rows, 5.6 min for its two planted faults,
-and about 1 min for the build, the script tests and the two drawn blocks.
-`make test` gives signoff twice the cores (`SIGNOFF_JOBS`), because signoff
-shares its cores among the planted faults and the settle fault's eight runs
-otherwise go in two waves (31 min 25 s for commit 6966db5). That run gave
-the same figures as the one above.
+A whole `.ci/run` in a clean clone of commit cf71653 took 22 min 56 s on
+8 cores: 17.5 min for the channel's rows, 4.4 min for its two planted
+faults, and about 1 min for the build, the script tests and the two drawn
+blocks. It gave the same figures as the runs named above. `make test` gives
+signoff twice the cores (`SIGNOFF_JOBS`), because signoff shares its cores
+among the planted faults and the settle fault's eight runs otherwise go in
+two waves (31 min 25 s for commit 6966db5, before that change).
 
 | Folder | Content |
 |---|---|
