@@ -6,20 +6,28 @@ SWEEP_DIR := build/signoff/phase_rotator.sim.sweep/spec/sweep
 JOBS ?= $(shell nproc)
 comma := ,
 
-.PHONY: all build bands crossed mismatch sweep test script-tests signoff pending clean
+.PHONY: all build flow bands crossed mismatch sweep logic test script-tests signoff pending clean
 
 all: sweep
 
 LAYOUTS := build/gds/interpolator.gds build/gds/dac_array.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-build: build/steer_table.inc build/settle_sequence.vvp $(LAYOUTS)
+build: build/steer_table.inc build/settle_sequence.vvp $(LAYOUTS) flow
 
 # Each drawing script writes build/gds/CELL.gds from the project root
 build/gds/%.gds: layout/%.tcl
 	mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/gds/$*.log 2>&1 || { tail -20 build/gds/$*.log; exit 1; }
 	test -s $@
+
+# Update register through ORFS on sky130hd, with its routed skew for the settle bench
+FLOW_OUTPUTS := build/flow/results/sky130hd/phase_update/base/6_final.odb build/flow/routed_skew.inc
+
+flow: $(FLOW_OUTPUTS)
+
+$(FLOW_OUTPUTS) &: rtl/phase_update.sv $(wildcard flow/*)
+	flow/phase_update.sh build
 
 build/steer_table.inc: scripts/steer_table.py tb/steer_table_tb.sv rtl/phase_update.sv
 	python3 scripts/steer_table.py --out $@
@@ -61,6 +69,10 @@ crossed: build
 	signoff sim tests/cases/crossed_corners.toml input_chain --at f_lo_ghz=1.3,2.6 -j $(JOBS) \
 		--out build/crossed_chain > build/crossed_chain.log
 	$(call sweep_table,crossed,tests/cases/crossed_corners.toml,--at f_lo_ghz=1.3$(comma)2.6)
+
+# Update register bench and reset test in Icarus
+logic:
+	SIGNOFF_DIR=build/logic sh tb/run_logic.sh
 
 script-tests:
 	python3 -m pytest -q tests

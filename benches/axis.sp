@@ -1,4 +1,4 @@
-* Axis: one DAC axis at a time, every magnitude of both signs, the other axis dumped
+* Axis: one DAC axis at a time, each magnitude that a code uses, of both signs, the other axis dumped
 
 .param f_lo_ghz = 1.3
 .param axis_q = 0
@@ -44,23 +44,29 @@ vsq11 sq11 0 {vdd*(1 - axis_q*bit(magnitude, 3))}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* every group of both axes dumped first, then one axis at a time
 foreach axis 0 1
   foreach sign 0 1
-    foreach level 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
-      alterparam axis_q = $axis
-      alterparam negative = $sign
-      alterparam magnitude = $level
-      reset
-      save v(src_p) v(src_n) v(out_p) v(out_n) v(xdut.gi_p) v(xdut.gi_n) v(xdut.gq_p) v(xdut.gq_n) v(xdut.mid_p) v(xdut.mid_n) i(vdd)
-      tran $&t_step $&t_stop 0 $&t_step
-      let lo = v(src_p) - v(src_n)
-      let out = v(out_p) - v(out_n)
-      let gate_i = v(xdut.gi_p) - v(xdut.gi_n)
-      let gate_q = v(xdut.gq_p) - v(xdut.gq_n)
-      let cm = (v(xdut.mid_p) + v(xdut.mid_n))/2
-      let idd = i(vdd)
-      wrdata axis_{$axis}_{$sign}_{$level}.txt lo out gate_i gate_q cm idd
-      destroy all
+    foreach level 00 03 06 08 11 12 14 15
+      let repeat_zero = ($level eq 0) * ($axis + $sign gt 0)
+      if repeat_zero = 0
+        alterparam axis_q = $axis
+        alterparam negative = $sign
+        alterparam magnitude = $level
+        reset
+        save v(src_p) v(src_n) v(out_p) v(out_n) v(xdut.gi_p) v(xdut.gi_n) v(xdut.gq_p) v(xdut.gq_n) v(xdut.mid_p) v(xdut.mid_n) v(xdut.xdrv.a_p) v(xdut.xdrv.a_n) i(vdd)
+        tran $&t_step $&t_stop 0 $&t_step
+        let lo = v(src_p) - v(src_n)
+        let out = v(out_p) - v(out_n)
+        let gate_i = v(xdut.gi_p) - v(xdut.gi_n)
+        let gate_q = v(xdut.gq_p) - v(xdut.gq_n)
+        let mid = v(xdut.mid_p) - v(xdut.mid_n)
+        let gain = v(xdut.xdrv.a_p) - v(xdut.xdrv.a_n)
+        let cm = (v(xdut.mid_p) + v(xdut.mid_n))/2
+        let idd = i(vdd)
+        wrdata axis_{$axis}_{$sign}_{$level}.txt lo out gate_i gate_q mid gain cm idd
+        destroy all
+      end
     end
   end
 end

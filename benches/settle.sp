@@ -4,6 +4,7 @@
 
 .include spice/phase_rotator.spice
 .include benches/fixture.inc
+.include build/flow/routed_skew.inc
 
 * update register clock, 100 MHz, first rising edge at 5 ns
 vclk clk 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
@@ -18,24 +19,66 @@ acosim [clk_d] [strobe_d sq11_d sq10_d sq9_d sq8_d sq7_d sq6_d sq5_d sq4_d
 + si3_d si2_d si1_d si0_d] sequence
 .model sequence d_cosim simulation="ivlng" sim_args=["$ROOT/build/settle_sequence.vvp"] delay=10p
 
-* steering bits
-asteer [strobe_d si1_d si2_d si4_d si5_d si7_d si8_d si10_d si11_d sq0_d
-+ sq1_d sq3_d sq4_d sq6_d sq7_d sq9_d sq10_d]
-+ [strobe si1 si2 si4 si5 si7 si8 si10 si11 sq0 sq1 sq3 sq4 sq6 sq7 sq9 sq10] steer_dac
-.model steer_dac dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
+* Each steering bit is delayed by its clock-to-output skew in the routed
+* register. XSPICE gates take 1 ps at least, so every bit gets 1 ps on top.
+adelay_si1 si1_d si1_r delay_si1
+.model delay_si1 d_buffer(rise_delay={1p + skew_si1} fall_delay={1p + skew_si1})
+adelay_si2 si2_d si2_r delay_si2
+.model delay_si2 d_buffer(rise_delay={1p + skew_si2} fall_delay={1p + skew_si2})
+adelay_si4 si4_d si4_r delay_si4
+.model delay_si4 d_buffer(rise_delay={1p + skew_si4} fall_delay={1p + skew_si4})
+adelay_si5 si5_d si5_r delay_si5
+.model delay_si5 d_buffer(rise_delay={1p + skew_si5} fall_delay={1p + skew_si5})
+adelay_si7 si7_d si7_r delay_si7
+.model delay_si7 d_buffer(rise_delay={1p + skew_si7} fall_delay={1p + skew_si7})
+adelay_si8 si8_d si8_r delay_si8
+.model delay_si8 d_buffer(rise_delay={1p + skew_si8} fall_delay={1p + skew_si8})
+adelay_si10 si10_d si10_r delay_si10
+.model delay_si10 d_buffer(rise_delay={1p + skew_si10} fall_delay={1p + skew_si10})
+adelay_si11 si11_d si11_r delay_si11
+.model delay_si11 d_buffer(rise_delay={1p + skew_si11} fall_delay={1p + skew_si11})
+adelay_sq0 sq0_d sq0_r delay_sq0
+.model delay_sq0 d_buffer(rise_delay={1p + skew_sq0} fall_delay={1p + skew_sq0})
+adelay_sq1 sq1_d sq1_r delay_sq1
+.model delay_sq1 d_buffer(rise_delay={1p + skew_sq1} fall_delay={1p + skew_sq1})
+adelay_sq3 sq3_d sq3_r delay_sq3
+.model delay_sq3 d_buffer(rise_delay={1p + skew_sq3} fall_delay={1p + skew_sq3})
+adelay_sq4 sq4_d sq4_r delay_sq4
+.model delay_sq4 d_buffer(rise_delay={1p + skew_sq4} fall_delay={1p + skew_sq4})
+adelay_sq6 sq6_d sq6_r delay_sq6
+.model delay_sq6 d_buffer(rise_delay={1p + skew_sq6} fall_delay={1p + skew_sq6})
+adelay_sq7 sq7_d sq7_r delay_sq7
+.model delay_sq7 d_buffer(rise_delay={1p + skew_sq7} fall_delay={1p + skew_sq7})
+adelay_sq9 sq9_d sq9_r delay_sq9
+.model delay_sq9 d_buffer(rise_delay={1p + skew_sq9} fall_delay={1p + skew_sq9})
+adelay_sq10 sq10_d sq10_r delay_sq10
+.model delay_sq10 d_buffer(rise_delay={1p + skew_sq10} fall_delay={1p + skew_sq10})
 
 * The bits that are high at code 0 arrive inverted.
-ainv_si0 si0_d si0_h steer_invert
-ainv_si3 si3_d si3_h steer_invert
-ainv_si6 si6_d si6_h steer_invert
-ainv_si9 si9_d si9_h steer_invert
-ainv_sq2 sq2_d sq2_h steer_invert
-ainv_sq5 sq5_d sq5_h steer_invert
-ainv_sq8 sq8_d sq8_h steer_invert
-ainv_sq11 sq11_d sq11_h steer_invert
-.model steer_invert d_inverter(rise_delay=1p fall_delay=1p)
-asteer_inv [si0_h si3_h si6_h si9_h sq2_h sq5_h sq8_h sq11_h]
-+ [si0 si3 si6 si9 sq2 sq5 sq8 sq11] steer_dac
+ainv_si0 si0_d si0_r invert_si0
+.model invert_si0 d_inverter(rise_delay={1p + skew_si0} fall_delay={1p + skew_si0})
+ainv_si3 si3_d si3_r invert_si3
+.model invert_si3 d_inverter(rise_delay={1p + skew_si3} fall_delay={1p + skew_si3})
+ainv_si6 si6_d si6_r invert_si6
+.model invert_si6 d_inverter(rise_delay={1p + skew_si6} fall_delay={1p + skew_si6})
+ainv_si9 si9_d si9_r invert_si9
+.model invert_si9 d_inverter(rise_delay={1p + skew_si9} fall_delay={1p + skew_si9})
+ainv_sq2 sq2_d sq2_r invert_sq2
+.model invert_sq2 d_inverter(rise_delay={1p + skew_sq2} fall_delay={1p + skew_sq2})
+ainv_sq5 sq5_d sq5_r invert_sq5
+.model invert_sq5 d_inverter(rise_delay={1p + skew_sq5} fall_delay={1p + skew_sq5})
+ainv_sq8 sq8_d sq8_r invert_sq8
+.model invert_sq8 d_inverter(rise_delay={1p + skew_sq8} fall_delay={1p + skew_sq8})
+ainv_sq11 sq11_d sq11_r invert_sq11
+.model invert_sq11 d_inverter(rise_delay={1p + skew_sq11} fall_delay={1p + skew_sq11})
+
+* steering bits
+asteer [strobe_d si0_r si1_r si2_r si3_r si4_r si5_r si6_r si7_r si8_r si9_r
++ si10_r si11_r sq0_r sq1_r sq2_r sq3_r sq4_r sq5_r sq6_r sq7_r sq8_r sq9_r
++ sq10_r sq11_r]
++ [strobe si0 si1 si2 si3 si4 si5 si6 si7 si8 si9 si10 si11 sq0 sq1 sq2 sq3
++ sq4 sq5 sq6 sq7 sq8 sq9 sq10 sq11] steer_dac
+.model steer_dac dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 
 .tran {t_lo/32} 196n 0 {t_lo/32}
 

@@ -242,7 +242,8 @@ def run_sweep(directory, frequency):
 
 # one axis at a time
 
-AXIS_LEVELS = range(1, 16)
+# magnitudes that a code uses
+AXIS_LEVELS = (3, 6, 8, 11, 12, 14, 15)
 AXIS_NAMES = ("i", "q")
 
 

@@ -522,14 +522,14 @@ def write_axis(directory, worst_level, worst_offset=4.0, gain_error=0.02):
     for axis in (0, 1):
         for sign in (0, 1):
             base = 90.0 * axis + 180.0 * sign + (3.0 if axis and sign else 0.0)
-            for level in range(1, 16):
+            for level in iq_phase.AXIS_LEVELS:
                 offset = 0.0 if level == 15 else (worst_offset if level == worst_level else 1.0)
                 gain = 1.0 + (gain_error if level == worst_level else 0.0)
                 write_state(directory / f"axis_{axis}_{sign}_{level:02d}.txt", base + offset,
                             amplitude=0.02 * level * gain, seed=level)
 
 
-@pytest.mark.parametrize("worst_level", [1, 14])
+@pytest.mark.parametrize("worst_level", [3, 14])
 def test_axis_figures(tmp_path, capsys, worst_level):
     write_axis(tmp_path / "axis", worst_level)
     result = figures(run_inline(capsys, "axis", tmp_path / "axis", "--f-ghz", F_GHZ))
@@ -538,10 +538,10 @@ def test_axis_figures(tmp_path, capsys, worst_level):
     assert result["axis_i_gain_error_pct"] == pytest.approx(2.0, abs=0.2)
     assert result["axis_i_sign_error_deg"] == pytest.approx(0.0, abs=0.05)
     assert result["axis_q_sign_error_deg"] == pytest.approx(3.0, abs=0.05)
-    assert (tmp_path / "axis" / "axis_weights.csv").read_text().count("\n") == 61
+    assert (tmp_path / "axis" / "axis_weights.csv").read_text().count("\n") == 1 + 4 * len(iq_phase.AXIS_LEVELS)
 
 
 def test_axis_rejects_missing_state(tmp_path, capsys):
     write_axis(tmp_path / "axis", 5)
-    (tmp_path / "axis" / "axis_1_0_07.txt").unlink()
+    (tmp_path / "axis" / "axis_1_0_08.txt").unlink()
     assert_fails(run_inline(capsys, "axis", tmp_path / "axis", "--f-ghz", F_GHZ))
