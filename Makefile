@@ -89,7 +89,10 @@ signoff: build
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-test: clean build script-tests signoff pending
+# The flow and the script tests are independent, so they run side by side
+test: clean
+	$(MAKE) -j 2 build script-tests
+	$(MAKE) signoff pending
 
 clean:
 	rm -rf build

@@ -225,3 +225,62 @@ Crossed corners
    steering crossover again. It is listed rather than mended, because a
    slower crossover moves every other corner, and the locked corners stay
    under 9 deg.
+
+Update register and its routed timing
+-------------------------------------
+
+Set-type flip-flops left the code-0 bits late
+   The first flow run of `phase_update` held the bits that are high at code 0
+   (the I t_p bits and the Q dump bits) in set-type cells, which the routed
+   register put 0.32 to 0.39 ns behind the other bits at the slow corner.
+   With those arrivals in the settle bench the 31 to 9 update left its arc by
+   20.1 deg at ss_hot and 2.6 GHz, against 6.8 deg with every bit on time.
+   Every active flip-flop is now the same plain cell. The steering takes the
+   reset as a load of the code-0 steering on a clock edge, through a register
+   of its own so that an asynchronous reset never reaches a load input (the
+   second review of the change). The first try, reset-type cells holding each
+   bit against its code-0 value with an inverter on eight outputs, gave a
+   spread of 97 ps but 21.1 deg.
+
+The excursion follows the order in which the axes move (open)
+   Runs of the settle bench at ss_hot and 2.6 GHz with 100 ps on one set of
+   bits and none on the rest gave: no skew 7.1 deg, I late 1.6, Q late 30.5,
+   dump bits late 1.8, dump bits early 18.4, group 8 late 17.0. On 31 to 9,
+   I moving first takes the vector past (-3, -3). With each bit's rising and
+   falling arrival from the routed register (spread 0.21 ns, slow corner)
+   the present design gives 1.6 to 15.3 deg over the eight corner and band
+   runs, over 11.25 at ss_hot and tt, 1.3 GHz. Three changes to the steering
+   driver were tried with an earlier set of arrivals, each over the four
+   corners: a pull-up of half the width gave 11.2 deg at worst, a quarter
+   width 32.7 deg (ss_cold, 1.3 GHz), the edge-rate cap doubled 13.4 deg, and
+   half the pull-up with 1.5 times the cap 12.5 deg. None holds once the
+   arrivals move by tens of picoseconds, so the driver stays as it was and
+   the row stands in `signoff/pending`. The second review worked all 960
+   updates under 180 deg and found that updates of 9 to 15 steps leave the
+   arc under any split of the group currents, so a register that sets the
+   new bits on the strobe edge and clears the old ones an edge later, with
+   long updates through a midpoint code, is the candidate. It changes the
+   architecture and costs settling time, and is not built.
+
+Unit nodes through the updates
+   Both reviews of the register change asked whether a group is ever left
+   with no switch on while its bits arrive apart. A probe of the eight unit
+   nodes in the settle bench (ss_hot and tt, 1.3 GHz, routed arrivals)
+   showed the lowest at 0.367 V against a median of 0.41 V, so the slow
+   release of the old switch covers the skew. The settle bench now prints
+   that lowest node, and a project row holds it above the units' 0.17 V
+   saturation voltage.
+
+Channel model
+-------------
+
+Phase of the summed fundamental
+   The first model took the channel's phase from the fundamental of the
+   weighted sum at the interpolator output. At tt and 2.6 GHz it agreed with
+   the transistors on the RMS figure to 0.09 deg but differed by up to 0.9 deg
+   on single states, and its switching phase followed the transistors'
+   fundamental better than its own fundamental did. The driver's limiter
+   squares the output up, so its fundamental moves with the harmonics of its
+   input. The model now filters the sum with the gain stage's pole, limits it
+   with a tanh fitted to the axis runs and takes the limiter output's
+   fundamental (0.65 deg at worst on single states there).

@@ -238,3 +238,96 @@ with small ngspice runs of its own on a chosen quad size and gate drive.
      - Every figure in the README and the datasheet tables is a 32-state
        figure. The 8-code runs are named as such in the design notes.
      - sweep at every corner; whole-band table
+
+The update register's change (every active flip-flop of one cell type, and
+the routed register's arrivals in the settle bench) was reviewed twice by
+reviewers who had only the specification, the plan and the change, and
+worked cases by hand and with small scripts of their own. The first reading
+was of reset-type cells with inverters on eight outputs and one arrival a
+bit. The second was of the design as built: plain cells, reset as a clocked
+load, and each bit's rising and falling arrival.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 40 30 27
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Covered by
+   * - 22
+     - serious
+     - Inverted bits turn on last, so a group moving onto I's t_p or Q's dump
+       has no switch on for 58 to 88 ps and its units collapse. Updates such
+       as 6 to 5 pass through (0, 12), 22.5 deg outside their arc.
+     - The inverters are gone. The steering drivers let the old switch go
+       over about 0.7 ns, which the reviewer did not have: a probe of the
+       unit nodes with the routed arrivals gave 0.367 V at the lowest
+       (design notes). The excursion itself is open (row 25).
+     - settle unit_node_min_mv (project row settle_unit_node); settle
+       glitch_deg
+   * - 23
+     - moderate
+     - One arrival a bit cannot carry the rise and fall asymmetry of the
+       flip-flops and port buffers (dfrtp 0.72 ns rising, 0.81 ns falling at
+       the slow corner).
+     - The flow writes each bit's rising and falling arrival, and the settle
+       deck delays each edge by its own.
+     - settle at every corner
+   * - 24
+     - moderate
+     - The output delays bound each bit to 0 to 3 ns, so the flow proves
+       nothing about the skew that the bench relies on, and the skew figure
+       left out the derate (1.05 of the latest against 0.95 of the earliest
+       edge gives about twice the bench's spread).
+     - The flow prints steer_skew_ps, the latest late edge against the
+       earliest early edge of one element, and the settle bench reads the
+       arrivals of the same routed run. No row holds the skew itself: the
+       excursion it causes is the settle bench's own figure. The bench
+       applies the late arrivals without the early-late spread.
+     - flow steer_skew_ps (printed); settle glitch_deg
+   * - 25
+     - serious
+     - The excursion row fails under the routed skew. With a group's current
+       split while two of its switches are on, 16 to 64 updates of each
+       length from 9 to 15 steps leave the arc by more than 11.25 deg (1 to
+       10 by 14.4, 1 to 11 by 19.4), and the bench tries five updates.
+     - Open. Three driver changes and two register changes are in the design
+       notes. The proposed fix, new bits set on the strobe edge and old bits
+       cleared an edge later with long updates through a midpoint code, is an
+       architecture change and is not built. The row stands in
+       signoff/pending with its figures.
+     - settle glitch_deg (project row settle_glitch, pending)
+   * - 26
+     - moderate
+     - The synchronised reset asserts at any time and fed the load of plain
+       flip-flops directly, so a reset 30 ps before an edge could load some
+       bits of a group and not others, or leave one metastable.
+     - The steering takes the reset through a register of its own, so its
+       load sees a signal timed like any other.
+     - logic bench and reset test (logic_bench, logic_reset); flow slack
+   * - 27
+     - moderate
+     - ss_100C_1v60 is not the slowest 1.60 V library: the flip-flops are
+       about 9% slower at -40 C, so the slow corner's slack and arrivals were
+       not the worst over -20 to 85 C.
+     - The flow's slow corner is ss_n40C_1v60. The same slow arrivals are
+       applied at every analog corner, which is pessimistic at ff_cold,
+       where the register is about three times faster.
+     - flow_setup, flow_hold; settle at every corner
+   * - 28
+     - minor
+     - A write in the first edges after release can be lost, and a release
+       inside the synchroniser's window takes one edge more.
+     - Writes are taken from the third edge after release, and the
+       datasheet says to write from the fourth.
+     - logic bench (reset sequences)
+   * - 29
+     - minor
+     - With plain flip-flops the steering is undefined until the clock has
+       run under reset.
+     - The datasheet asks for at least two clock edges under reset. The
+       settle bench holds code 0 in d_cosim until the second edge, and the
+       reset test samples from the second edge of reset.
+     - logic_reset

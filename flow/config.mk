@@ -16,7 +16,8 @@ export ABC_CLOCK_PERIOD_IN_PS = 10000
 
 # timing corners
 export CORNERS = slow fast
-export SLOW_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+# ss at -40 C is the slower of the two 1.60 V libraries for the flip-flops
+export SLOW_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # The port buffers drive the steering DAC's inputs. buffer_ports picks

@@ -1,7 +1,9 @@
 // Update register of the phase rotator channels, one 5-bit code per element.
 // Writes land in a pending register, and the first clock edge that samples
 // strobe high after a low sample copies every pending code to the active
-// registers at once. Each code is decoded into one-hot steering bits (to t_p,
+// registers at once. A reset clears the pending codes at once and brings the
+// steering to code 0 on the second clock edge after it asserts, so the clock
+// must run during reset. Each code is decoded into one-hot steering bits (to t_p,
 // t_n or dump for every DAC bit group) ahead of the active flip-flops, so the
 // outputs come straight from flip-flops and a group's current never passes
 // through the opposite sign on its way to the new destination.
@@ -95,10 +97,21 @@ module phase_update #(
 
     assign apply = strobe & ~strobe_last;
 
-    // Active steering flip-flops
+    // Reset of the steering, sampled on the clock. The synchronised reset
+    // asserts at any time, so the active flip-flops take it through this
+    // register rather than straight into their load.
+    logic steer_reset;
+
+    always_ff @(posedge clk) steer_reset <= !reset_n;
+
+    // Active steering flip-flops. They take the reset as a load of the code-0
+    // steering, like any update, so that every one is the same plain flip-flop
+    // cell with one clock-to-output delay. Set-type cells for the bits that are
+    // high at code 0 left the routed register about 0.35 ns after the others at
+    // the slow corner.
     for (genvar element = 0; element < ELEMENTS; element++) begin : g_element
-        always_ff @(posedge clk or negedge reset_n) begin
-            if (!reset_n) begin
+        always_ff @(posedge clk) begin
+            if (steer_reset) begin
                 {steer_i[12*element +: 12], steer_q[12*element +: 12]} <= RESET_STEERING;
             end else if (apply) begin
                 {steer_i[12*element +: 12], steer_q[12*element +: 12]} <= decode(pending[element]);

@@ -60,7 +60,7 @@ def simulate(folder, name):
 
 
 def printed(text, name):
-    match = re.search(rf"^\s*{name}\s*=\s*(\S+)", text, re.MULTILINE)
+    match = re.search(rf"^\s*{name}\s*=\s*([^\s,]+)", text, re.MULTILINE)
     if not match:
         raise WaveError(f"input chain printed no {name}")
     value = float(match.group(1))
@@ -94,15 +94,29 @@ def axis_phasors(path, frequency):
     }
 
 
-def reference(run, order):
-    """The I gate drive turned to the harmonic: the frame every weight is measured in."""
-    gate = run["gate_i"]
+def chain_gates(text):
+    """I and Q gate drives of the input-chain bench against the LO, sin(wt) at the source."""
+    gates = []
+    for axis in ("i", "q"):
+        cosine, sine = printed(text, f"g{axis}c"), printed(text, f"g{axis}s")
+        gates.append(1j * complex(cosine, -sine))
+    if not all(abs(gate) > 0 for gate in gates):
+        raise WaveError("input chain gives no gate drive")
+    return gates
+
+
+def turned(gate, order):
+    """A gate drive turned to the harmonic: the frame an axis's weight is measured in."""
     return abs(gate) * (gate / abs(gate)) ** order
 
 
-def axis_parameters(folder, frequency):
+def axis_parameters(folder, frequency, gates):
+    """Each axis's weight is what it adds to the zero run, over its gate drive from the input chain.
+
+    The weights keep the axis's own pull on its gate, which moves with the tail
+    current, and the model puts the input chain's I/Q imbalance back."""
     zero = axis_phasors(folder / "axis_0_0_00.txt", frequency)
-    zero_k = [zero["mid"][index] / reference(zero, order) for index, order in enumerate(ORDERS)]
+    zero_k = [zero["mid"][index] / turned(gates[0], order) for index, order in enumerate(ORDERS)]
     weights, poles, fit = [], [], []
     for axis in (0, 1):
         for sign in (0, 1):
@@ -110,16 +124,13 @@ def axis_parameters(folder, frequency):
             weights += [(axis, sign, 0, index, 0j) for index in range(len(ORDERS))]
             for level in AXIS_LEVELS:
                 run = axis_phasors(folder / f"axis_{axis}_{sign}_{level:02d}.txt", frequency)
-                ratio = run["gate_q"] / run["gate_i"]
                 for index, order in enumerate(ORDERS):
-                    weight = run["mid"][index] / reference(run, order) - zero_k[index]
-                    if axis:
-                        weight /= abs(ratio) * (ratio / abs(ratio)) ** order
-                    weights.append((axis, sign, level, index, weight))
+                    added = run["mid"][index] - zero["mid"][index]
+                    weights.append((axis, sign, level, index, added / turned(gates[axis], order)))
                 if level == AXIS_LEVELS[-1]:
                     poles.append(run["gain"] / run["mid"][0])
                 if axis == 0 and sign == 0:
-                    fit.append((abs(run["mid"][0]) / abs(run["gate_i"]), run["out"]))
+                    fit.append((abs(run["mid"][0]) / abs(gates[0]), run["out"]))
     return zero_k, weights, poles, fit
 
 
@@ -205,12 +216,14 @@ def main(argv=None):
         # input chain: the I/Q imbalance at the interpolator gates
         folder = compose(ROOT / "benches/input_chain.sp", "input_chain", header, netlist, frequency_ghz, directory)
         text = simulate(folder, "input_chain")
-        chain = (printed(text, "iq_ratio_db"), printed(text, "iq_error_deg"))
+        gates = chain_gates(text)
+        ratio = gates[1] / gates[0]
+        chain = (20.0 * math.log10(abs(ratio)), math.degrees(np.angle(ratio)) - 90.0)
 
         # axis weights at f, 3f and 5f, the driver's pole and limiter
         folder = compose(ROOT / "benches/axis.sp", "axis", header, netlist, frequency_ghz, directory)
         simulate(folder, "axis")
-        zero_k, weights, poles, fit = axis_parameters(folder, frequency)
+        zero_k, weights, poles, fit = axis_parameters(folder, frequency, gates)
         parameters = directory / "model_params.txt"
         pole = pole_ghz(poles, frequency)
         write_parameters(parameters, frequency, chain, zero_k, weights, pole, limiter_fit(fit, pole, frequency))

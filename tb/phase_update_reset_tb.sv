@@ -72,8 +72,9 @@ module phase_update_reset_tb;
         repeat (count) @(negedge clk);
     endtask
 
-    // Reset for three edges, sampled during it and at one to six edges after
-    // release, then one strobe of the pending codes, which the reset cleared.
+    // Reset for three edges, sampled from the second of them, when the
+    // steering has loaded code 0, and at one to six edges after release, then
+    // one strobe of the pending codes, which the reset cleared.
     // Every input of UNKNOWN but the clock and reset is x during reset, and
     // wr_elem and wr_code stay x after it. wr_en and strobe must be known
     // once the register runs, and an x on them would prove nothing here
@@ -82,9 +83,9 @@ module phase_update_reset_tb;
         rst_n = 1'b0;
         {wr_en[UNKNOWN], strobe[UNKNOWN], wr_elem[UNKNOWN], wr_code[UNKNOWN]} = 'x;
         {wr_en[KNOWN], strobe[KNOWN], wr_elem[KNOWN], wr_code[KNOWN]} = '0;
-        cycles(1);
-        sample();
         cycles(2);
+        sample();
+        cycles(1);
         sample();
 
         rst_n = 1'b1;

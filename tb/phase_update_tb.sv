@@ -76,12 +76,12 @@ module phase_update_tb;
     logic [4:0] active [ELEMENTS];
     bit         strobe_was_low;
     int         release_edges;
+    bit         steer_reset = 1'b0;
 
+    // Pending codes clear at once. The steering loads code 0 from the second
+    // edge after the assertion to the third edge after the release.
     task automatic reference_reset();
-        for (int element = 0; element < ELEMENTS; element++) begin
-            pending[element] = '0;
-            active[element] = '0;
-        end
+        for (int element = 0; element < ELEMENTS; element++) pending[element] = '0;
         strobe_was_low = 1'b0;
         release_edges = 0;
     endtask
@@ -111,8 +111,16 @@ module phase_update_tb;
     // Applies the edge that the inputs are sampled on, and names the check
     // that the state after it belongs to
     task automatic reference_edge(output check_t state, output bit applied);
+        bit steer_reset_before;
         applied = 1'b0;
         state = RESET;
+        steer_reset_before = steer_reset;
+        steer_reset = !rst_n || release_edges < RELEASE_EDGES;
+        if (steer_reset_before)
+            for (int element = 0; element < ELEMENTS; element++) begin
+                applied |= active[element] !== '0;
+                active[element] = '0;
+            end
         if (!rst_n || release_edges < RELEASE_EDGES) begin
             if (rst_n) release_edges++;
             return;
@@ -149,6 +157,12 @@ module phase_update_tb;
             bit          moved_right;
             string       problem;
             real         error_deg;
+
+            // Steering is undefined from power-up to the second edge under reset
+            if (^active[element] === 1'bx) begin
+                for (int index = 24 * element; index < 24 * (element + 1); index++) seen_count[index] = change_count[index];
+                continue;
+            end
 
             tally(VALID, valid[element] === 1'b1, $sformatf("element %0d decodes as invalid", element));
 
@@ -209,6 +223,23 @@ module phase_update_tb;
         end
     endtask
 
+    // Reset assertion alone moves no steering bit
+    task automatic check_unchanged();
+        for (int element = 0; element < ELEMENTS; element++) begin
+            bit    still;
+            string problem;
+            still = 1'b1;
+            for (int index = 24 * element; index < 24 * (element + 1); index++) begin
+                if (change_count[index] != seen_count[index] && still)
+                    problem = $sformatf("element %0d, %s changed at reset assertion, %0.3f ns", element,
+                                        bit_name(index), change_time[index]);
+                still &= change_count[index] == seen_count[index];
+                seen_count[index] = change_count[index];
+            end
+            tally(TIMING, still, problem);
+        end
+    endtask
+
     // One clock cycle from a falling edge: new inputs, the rising edge, and
     // checks just after it and at the next falling edge
     task automatic cycle(bit reset, bit enable, int element, int code, bit strobe_level);
@@ -223,7 +254,7 @@ module phase_update_tb;
         if (reset && rst_n) begin
             rst_n = 1'b0;
             reference_reset();
-            #1 check_outputs(RESET, $realtime - 1.0, 1'b1);
+            #1 check_unchanged();
         end else begin
             rst_n = !reset;
         end

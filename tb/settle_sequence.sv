@@ -58,9 +58,9 @@ module settle_sequence (
     // d_cosim holds every output low through the operating point, before
     // Icarus runs. The bits that are high at code 0 leave here inverted, and
     // the deck inverts them back, so that the operating point sees code 0.
-    // The outputs also stay low until the first clock edge, because the
-    // flip-flops are x until the reset 10 ps in. The deck lists the nets from
-    // the top bit down.
-    assign to_spice = cycle == 0 ? '0 : {strobe, steer_q[11:0] ^ RESET_Q, steer_i[11:0] ^ RESET_I};
+    // The outputs also stay low until the second clock edge, because the
+    // steering flip-flops load code 0 only on the second edge under reset.
+    // The deck lists the nets from the top bit down.
+    assign to_spice = cycle < 2 ? '0 : {strobe, steer_q[11:0] ^ RESET_Q, steer_i[11:0] ^ RESET_I};
 
 endmodule
