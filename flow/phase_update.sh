@@ -3,6 +3,9 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
+
+# ORFS steps are not safe to run in parallel, so a caller's make -j must not reach them
+unset MAKEFLAGS MFLAGS MAKELEVEL
 work=$root/build/flow
 orfs=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" NUM_CORES="$(nproc)")
 
