@@ -284,3 +284,23 @@ Phase of the summed fundamental
    input. The model now filters the sum with the gain stage's pole, limits it
    with a tanh fitted to the axis runs and takes the limiter output's
    fundamental (0.65 deg at worst on single states there).
+
+Weights over each run's own gate drive
+   The first model bench divided each axis run's weight by that run's own
+   gate drive and put the input chain's I/Q imbalance back as a constant.
+   The gate drive moves with the axis's own tail current (the quads load
+   the limiter), by -1.05 to +0.57 deg over the codes at tt and 1.3 GHz, and
+   that division took the movement out of the weights. The weights are now
+   referred to the gate drives of the input-chain bench, so each keeps its
+   own pull. It made little difference to the figures (0.78 to 0.79 deg of
+   agreement at ss_hot, 1.3 GHz).
+
+Gain stage phase at 1.3 GHz (open)
+   At 1.3 GHz the model reads low (1.34 against 2.13 deg at ss_hot) and
+   misses up to 2.6 deg on single states. A sweep at tt and 1.3 GHz with the
+   interpolator output and the gain stage's output saved showed 0.95 deg
+   RMS at the gain stage's input and 1.24 deg at its output, with the stage
+   adding up to 1.1 deg on single states (codes 7 to 10 and 23 to 26). A
+   pole and a memoryless limiter cannot give that, and neither could a tanh
+   ahead of the pole in a numpy trial (1.01 deg against 1.32). The agreement
+   row still holds at every corner, so the model stays as it is.

@@ -35,9 +35,13 @@ results table of the README, from the run named there.
        and DAC currents, because compression, loading and common-source
        charging reach no model input.
      - The model takes a complex weight per magnitude and sign of each axis
-       from the axis bench. The axis bench is built and writes those weights;
-       the model is not built yet.
-     - axis bench (axis_weights.csv); model_agreement is pending
+       at f, 3f and 5f from the axis bench, over each axis's gate drive from
+       the input-chain bench, and adds the gain stage's pole and a fitted
+       limiter. It agrees with the transistors within 0.79 deg. At 1.3 GHz
+       it still misses up to 2.6 deg on single states, from phase that the
+       gain stage adds with code (design notes).
+     - model_agreement at every corner; model_phase_rms and its planted
+       fault
    * - 3
      - serious
      - The dump current had nowhere to go, and any single connection either

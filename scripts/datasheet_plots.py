@@ -32,8 +32,8 @@ def figure(width=6.4, height=3.6, **options):
 
 
 def save(fig, path, run):
-    fig.text(0.995, 0.005, run, ha="right", va="bottom", fontsize=6, color="grey")
-    fig.savefig(path)
+    fig.text(0.995, -0.01, run, ha="right", va="top", fontsize=6, color="grey")
+    fig.savefig(path, bbox_inches="tight")
     plt.close(fig)
     print(f"wrote {path}")
 

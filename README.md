@@ -9,7 +9,9 @@ then limits it into one element's upconversion mixer. A 5-bit code gives 32
 phase states 11.25 deg apart, in a low band (1.1 to 1.5 GHz) and a high band
 (2.2 to 3.0 GHz). Four channels feed a four-element microwave-imaging
 transmitter, and the SystemVerilog update register `phase_update` applies new
-codes to all of them on one strobe edge.
+codes to all of them on one strobe edge. A real-number SystemVerilog model of
+the channel, fed by block benches at each corner, gives the four-element
+array pattern.
 
 ```
  lo_p/lo_n -> lo_buffer -> polyphase -(I,Q)-> iq_limiter x2 -> interpolator -> cml_driver -> out_p/out_n
@@ -29,10 +31,11 @@ whole-channel bench simulates their extracted netlists.
 
 A switching mixer acts on the zero crossings of its LO, so the phase that
 counts is that of the fundamental of sign(out), and the LO's third and fifth
-harmonics matter as much as its fundamental. The quads switch hard, so the
-interpolator output carries about 20% of third harmonic that turns against
+harmonics matter as much as its fundamental. The quads switch hard, so
+their output current carries about 20% of third harmonic that turns against
 the fundamental with code. The two poles ahead of the driver's limiter take
-it down, and the limiter then keeps the filtered crossings and sets the
+it down (to 1.5 to 11% at the interpolator output over the corners, from the
+axis runs of the model bench), and the limiter then keeps the filtered crossings and sets the
 swing. The sweep reports both the I/Q correlation phase of the fundamental
 (`phase_rms_deg`, the specification's figure) and the phase of the
 fundamental of sign(out) (`switch_phase_rms_deg`, held by a project row to
@@ -40,15 +43,14 @@ the same 3.5 deg).
 
 ## Results
 
-Every figure below comes from the whole channel with every analog block as
-transistors, the interpolator and both DAC unit arrays as their extracted
-layouts (capacitance only) and the other blocks as schematics with estimated
-route loads. signoff prints such a mix as "on the schematic", because not
-every block is drawn yet. Run: `signoff run signoff/phase_rotator.toml`, part
-of `make test` (`.ci/run` in a clean clone of commit cf71653, whose figures
-equal those of the earlier runs of commits a9d5142, 6966db5 and 9b0b1a3),
-report in
-`build/signoff/phase_rotator/report.json`.
+The datasheet (`doc/datasheet.rst`) has every table and plot. Every figure
+here comes from `.ci/run` in a clean clone of commit e737705 (`make test`,
+which runs `signoff run` on each configuration; report in
+`build/signoff/phase_rotator/report.json`). The channel runs with every
+analog block as transistors, the interpolator and both DAC unit arrays as
+their extracted layouts (capacitance only) and the other blocks as
+schematics with estimated route loads. signoff prints such a mix as "on the
+schematic", because not every block is drawn yet.
 
 | Figure | Limit | tt 1.3 | tt 2.6 | ss_hot 1.3 | ss_hot 2.6 | ss_cold 1.3 | ss_cold 2.6 | ff_cold 1.3 | ff_cold 2.6 |
 |---|---|---|---|---|---|---|---|---|---|
@@ -57,71 +59,34 @@ report in
 | RMS phase error of sign(out) (deg) | 3.5 (project, stretch 2.0) | 1.42 | 1.57 | 2.69 | 2.65 | 2.17 | 1.70 | 1.31 | 0.90 |
 | RMS amplitude variation (dB) | 0.8 | 0.12 | 0.08 | 0.21 | 0.18 | 0.11 | 0.08 | 0.09 | 0.06 |
 | Smallest differential swing (mVpp) | 400 at ss | 857 | 811 | 783 | 723 | 862 | 823 | 810 | 769 |
-| Worst adjacent step, no mismatch (deg) | | 1.86 | 1.94 | 2.70 | 2.51 | 2.43 | 2.06 | 1.31 | 1.48 |
-| Supply current, largest state (mA) | 13 at tt | 11.77 | 11.75 | 11.11 | 11.09 | 10.71 | 10.68 | 12.32 | 12.30 |
-| Settling to 2 deg after an update (ns) | 20 | 2.22 | 1.83 | 3.33 | 3.08 | 2.32 | 2.10 | 1.74 | 1.23 |
-| Largest excursion outside the update arc (deg) | 11.25 (project) | 4.08 | 2.55 | 8.91 | 6.85 | 6.60 | 7.97 | 3.56 | 3.39 |
-| Updates settled off target (updates) | 0 (project) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Settling to 2 deg after an update (ns) | 20 | 2.22 | 1.86 | 3.37 | 3.11 | 2.46 | 2.12 | 1.74 | 1.26 |
+| Largest excursion outside the update arc (deg) | 11.25 (project) | **12.51** | 8.06 | **15.26** | 4.64 | 9.02 | 1.64 | 9.59 | 7.95 |
+| Lowest DAC unit node in updates (mV) | 170 (project) | 613 | 615 | 367 | 370 | 374 | 376 | 870 | 870 |
+| Model against transistors, RMS phase (deg) | 1.0 | 0.29 | 0.04 | 0.79 | 0.12 | 0.53 | 0.07 | 0.33 | 0.11 |
+| Model RMS phase error (deg) | 3.5 at tt (project) | 1.02 | 1.46 | 1.34 | 2.14 | 1.28 | 1.43 | 0.51 | 0.83 |
+| Array peak to null, worst over steering (dB) | reported | 37.2 | 38.2 | 35.7 | 33.3 | 36.6 | 38.5 | 40.9 | 44.5 |
 
-The worst adjacent step as mean plus 3 sigma of the 10-sample mismatch run
-is 2.46 deg (limit 6), at tt and 2.6 GHz. Every binding row that is built is
-met. The stretch figures of 2 deg are missed at the slow corners: the I/Q
-correlation phase at ss_hot (2.13 and 2.26 deg) and the phase of sign(out)
-at ss_hot (2.69 and 2.65 deg) and at ss_cold, 1.3 GHz (2.17 deg). The axis
-bench (the phase of each magnitude of one axis against full scale, which
-the model will take) read 7.0 to 9.4 deg at tt in the run of commit a9d5142,
-which still held its stretch rows. Those rows are no longer in the sign-off
-run, which saves CI time, and the bench is run by hand until the model takes
-it.
+The supply current of the largest state is 11.75 mA at tt and 2.6 GHz
+(limit 13). The worst adjacent step as mean plus 3 sigma of the 10-sample
+mismatch run at tt is 2.46 deg (limit 6). Over the mismatch samples the RMS
+phase error is 1.13 to 1.80 deg and the smallest swing 719 mVpp. The update
+register's testbench and reset test find 0 failures and 0 unknown outputs,
+and the routed register has 1.789 ns of setup and 0.125 ns of hold slack at
+its slow and fast corners with a 5% derate, and no routing violation.
 
-The mismatch samples at tt give these extremes over the 10 samples (same
-run; `make mismatch` gives the same):
+Every row of the specification is built and met. The stretch figures of
+2 deg are missed at ss_hot for both phase figures and at ss_cold, 1.3 GHz,
+for the phase of sign(out). The project's excursion row is missed at tt and
+ss_hot, 1.3 GHz, since the settle bench takes each steering bit's rising and
+falling arrival from the routed register. It stands in `signoff/pending`,
+with the attempts in the design notes and the two reviews of the register
+change in the design review.
 
-| Band | RMS phase error, I/Q correlation (deg) | RMS phase error of sign(out) (deg) | Smallest swing (mVpp) |
-|---|---|---|---|
-| 1.3 GHz | 1.13 to 1.70 | 1.32 to 1.65 | 765 |
-| 2.6 GHz | 1.33 to 1.80 | 1.45 to 1.89 | 719 |
-
-### Whole band
-
-`make bands` sweeps all 32 states at every corner at both edges and the
-centre of each band. Every row of the specification holds at every point,
-against the limits in the results table above. The table is from that run
-on commit 543cfef, whose steering driver differs from the present one only
-in its edge-rate cap and pull-down, which do not act in the static states of
-the sweep.
-
-| corner | GHz | states | phase deg | switch deg | ampl dB | step deg | swing mVpp | idd mA |
-|---|---|---|---|---|---|---|---|---|
-| ff_cold | 1.1 | 32 | 1.27 | 1.83 | 0.10 | 2.01 | 836 | 12.33 |
-| ff_cold | 1.3 | 32 | 0.84 | 1.31 | 0.09 | 1.31 | 810 | 12.32 |
-| ff_cold | 1.5 | 32 | 0.64 | 1.14 | 0.10 | 1.35 | 774 | 12.31 |
-| ff_cold | 2.2 | 32 | 0.49 | 0.73 | 0.07 | 1.41 | 801 | 12.31 |
-| ff_cold | 2.6 | 32 | 0.72 | 0.89 | 0.06 | 1.48 | 769 | 12.30 |
-| ff_cold | 3.0 | 32 | 1.28 | 1.44 | 0.08 | 1.85 | 721 | 12.29 |
-| ss_cold | 1.1 | 32 | 1.28 | 1.82 | 0.10 | 1.60 | 931 | 10.73 |
-| ss_cold | 1.3 | 32 | 1.81 | 2.16 | 0.11 | 2.43 | 862 | 10.71 |
-| ss_cold | 1.5 | 32 | 1.60 | 1.88 | 0.22 | 2.38 | 768 | 10.69 |
-| ss_cold | 2.2 | 32 | 0.89 | 1.08 | 0.04 | 1.54 | 888 | 10.70 |
-| ss_cold | 2.6 | 32 | 1.36 | 1.70 | 0.08 | 2.06 | 823 | 10.68 |
-| ss_cold | 3.0 | 32 | 1.73 | 1.82 | 0.13 | 2.25 | 727 | 10.67 |
-| ss_hot | 1.1 | 32 | 1.61 | 2.26 | 0.19 | 1.68 | 908 | 11.13 |
-| ss_hot | 1.3 | 32 | 2.13 | 2.69 | 0.21 | 2.70 | 783 | 11.11 |
-| ss_hot | 1.5 | 32 | 2.24 | 1.97 | 0.32 | 2.84 | 638 | 11.10 |
-| ss_hot | 2.2 | 32 | 1.74 | 2.11 | 0.11 | 2.07 | 874 | 11.10 |
-| ss_hot | 2.6 | 32 | 2.26 | 2.65 | 0.18 | 2.51 | 723 | 11.09 |
-| ss_hot | 3.0 | 32 | 2.85 | 2.62 | 0.25 | 3.12 | 549 | 11.08 |
-| tt | 1.1 | 32 | 1.13 | 1.56 | 0.10 | 1.65 | 921 | 11.79 |
-| tt | 1.3 | 32 | 1.32 | 1.42 | 0.12 | 1.86 | 857 | 11.77 |
-| tt | 1.5 | 32 | 1.32 | 2.15 | 0.17 | 2.09 | 778 | 11.76 |
-| tt | 2.2 | 32 | 0.84 | 0.98 | 0.05 | 1.44 | 878 | 11.77 |
-| tt | 2.6 | 32 | 1.41 | 1.57 | 0.08 | 1.94 | 811 | 11.75 |
-| tt | 3.0 | 32 | 1.93 | 2.13 | 0.13 | 2.16 | 715 | 11.74 |
-
-The weakest points are the high band's top edge at ss_hot (2.85 deg I/Q
-correlation, 549 mVpp), where the quads see only about 220 mV of gate drive
-and the steered units' capacitance sits on the quads' common source, and the
-low band at ss_hot for the phase of sign(out).
+`make bands` sweeps the 32 states at both edges and the centre of each band
+at every corner, outside CI, and every row of the specification holds at
+every point (datasheet, "Whole band"). Its weakest point is the high band's
+top edge at ss_hot (2.85 deg, 549 mVpp), where the quads see only about
+220 mV of gate drive.
 
 ### Crossed corners
 
@@ -140,7 +105,9 @@ holds at every crossing. The project's own excursion row is missed at one:
 
 The excursion at ff, 85 C, 1.98 V with high res and cap (12.9 deg against the
 project's 11.25) is listed in `signoff/pending`. The interpolator's
-quadrature error stays under 0.04 deg at every crossing.
+quadrature error stays under 0.04 deg at every crossing. This run predates
+the routed register's arrivals in the settle bench, and the settle bench was
+not run at the crossings again.
 
 ## Layout
 
@@ -166,6 +133,27 @@ units. One drawn dac_array serves both axes. The array's configuration
 extracts wire resistance as well, because its DC bench would otherwise show
 nothing of the wiring; the whole-channel benches extract capacitance only.
 
+## Model, register and flow
+
+`model/channel_model.sv` is the channel as equations: a complex weight for
+each magnitude and sign of each axis at f, 3f and 5f, the input chain's I/Q
+imbalance, the gain stage's pole and a tanh limiter. `scripts/model_bench.py`
+is the model bench. At each corner and band it runs the input-chain bench,
+the axis bench and the whole-channel sweep through signoff's header and
+netlist, fits the pole and limiter, runs the model through the update
+register in Icarus (`model/channel_report.sv`), and prints the model's
+figures and their agreement with the transistors. The array pattern takes
+four elements half a wavelength apart with the model's switching phase and
+amplitude.
+
+`tb/phase_update_tb.sv` checks the register around four channel models, and
+`tb/phase_update_reset_tb.sv` counts unknown outputs after reset
+(`tb/run_logic.sh`, or `make logic`). `flow/phase_update.sh build` takes the
+register through OpenROAD-flow-scripts on sky130hd (`make flow`, part of
+`make build`, about 2.5 min) and writes each steering bit's routed arrivals
+for the settle bench, and `flow/phase_update.sh report` prints the routed
+figures.
+
 ## Ports
 
 | Port | Dir | Function |
@@ -176,6 +164,11 @@ nothing of the wiring; the whole-channel benches extract capacitance only.
 | iref | in | 100 uA reference current into the chip |
 | band | in | 0 selects 1.1 to 1.5 GHz, 1 selects 2.2 to 3.0 GHz |
 | si0 to si11, sq0 to sq11 | in | steering bits of the I and Q DACs, from `phase_update` |
+
+`phase_update` takes clk (100 MHz), rst_n, wr_en, wr_elem, wr_code and
+strobe, and gives steer_i and steer_q, 12 bits per element and axis. Hold
+rst_n low for at least two clock edges with the clock running, and write from
+the fourth edge after its release (datasheet).
 
 Steering bit 3g + d of an axis steers DAC group g (weights 1, 2, 4 and 8 for
 g = 0 to 3) to destination d: 0 is the positive tail, 1 the negative tail and
@@ -197,27 +190,31 @@ configuration in `signoff/`, and prints `signoff/pending`. `make bands`,
 and print their tables.
 
 The project needs ngspice 45 with XSPICE d_cosim, Icarus Verilog, Magic,
-Netgen and KLayout, Python 3.11 with numpy and pytest, the SKY130 PDK under
-`$PDK_ROOT`, and `signoff`, the sign-off command of this machine. Only a last
+Netgen, KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts at `$FLOW_HOME`,
+Python 3.11 with numpy and pytest (matplotlib for the datasheet plots), the
+SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of this
+machine. Only a last
 line of `SIGNOFF PASS` from `signoff` is signed off. The drawn blocks end
 `SIGNOFF PASS`. The channel ends `SIGNOFF OPEN`: every row that is not met or
 not built yet stands in `signoff/pending` with its reason.
 
-A whole `.ci/run` in a clean clone of commit cf71653 took 22 min 56 s on
-8 cores: 17.5 min for the channel's rows, 4.4 min for its two planted
-faults, and about 1 min for the build, the script tests and the two drawn
-blocks. It gave the same figures as the runs named above. `make test` gives
-signoff twice the cores (`SIGNOFF_JOBS`), because signoff shares its cores
-among the planted faults and the settle fault's eight runs otherwise go in
-two waves (31 min 25 s for commit 6966db5, before that change).
+A whole `.ci/run` in a clean clone of commit e737705 took 21 min 22 s on
+8 cores: 14.2 min for the channel's rows, 3.8 min for its four planted
+faults, about 3 min for the build (the flow took 175 s of it) beside the
+script tests, and under a minute for the two drawn blocks. `make test`
+gives signoff twice the cores (`SIGNOFF_JOBS`), because signoff shares its
+cores among the planted faults and the settle fault's eight runs otherwise
+go in two waves.
 
 | Folder | Content |
 |---|---|
 | spice/ | one block a file, and the top level |
 | layout/ | one drawing script per drawn block, and the plot script of the PNGs |
 | benches/ | sweep, settle and axis decks, the channel fixture, block benches |
-| scripts/ | phase measurement (`iq_phase.py`), the whole-band table and the steering-table generator |
-| rtl/, tb/ | `phase_update` and its Icarus benches |
+| scripts/ | phase measurement (`iq_phase.py`), the model bench, the whole-band table, the steering-table generator and the datasheet plots |
+| model/ | real-number model of the channel, and its run through the register |
+| rtl/, tb/ | `phase_update`, its testbench, reset test and the settle sequence |
+| flow/ | OpenROAD configuration, constraints and the flow script |
 | signoff/ | limits copied from the specification, the configurations, pending rows |
 | tests/ | script tests, the crossed-corner configuration (cases/) and planted faults |
-| doc/ | design review, design notes, layout plots |
+| doc/ | datasheet and its plots, design review, design notes |
