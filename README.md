@@ -34,9 +34,9 @@ counts is that of the fundamental of sign(out), and the LO's third and fifth
 harmonics matter as much as its fundamental. The quads switch hard, so
 their output current carries about 20% of third harmonic that turns against
 the fundamental with code. The two poles ahead of the driver's limiter take
-it down (to 1.5 to 11% at the interpolator output over the corners, from the
-axis runs of the model bench), and the limiter then keeps the filtered crossings and sets the
-swing. The sweep reports both the I/Q correlation phase of the fundamental
+it down (to 1.5 to 11% at the interpolator output over the corners, from
+the axis runs of the model bench), and the limiter then keeps the filtered
+crossings and sets the swing. The sweep reports both the I/Q correlation phase of the fundamental
 (`phase_rms_deg`, the specification's figure) and the phase of the
 fundamental of sign(out) (`switch_phase_rms_deg`, held by a project row to
 the same 3.5 deg).
