@@ -3,9 +3,9 @@
 // strobe high after a low sample copies every pending code to the active
 // registers at once. A reset clears the pending codes at once and brings the
 // steering to code 0 on the second clock edge after it asserts, so the clock
-// must run during reset. Each code is decoded into one-hot steering bits (to t_p,
-// t_n or dump for every DAC bit group) ahead of the active flip-flops, so the
-// outputs come straight from flip-flops and a group's current never passes
+// must run during reset. Each code is decoded into one-hot steering bits (to
+// t_p, t_n or dump for every DAC bit group) ahead of the active flip-flops, so
+// the outputs come straight from flip-flops and a group's current never passes
 // through the opposite sign on its way to the new destination.
 
 module phase_update #(

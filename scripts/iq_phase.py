@@ -154,14 +154,20 @@ def check_density(path, time, start, stop, periods):
         raise WaveError(f"{path}: only {count} samples in the last {periods} periods")
 
 
-def measure_state(path, frequency):
-    wave = read_wave(path, SWEEP_COLUMNS)
-    time = wave["time"]
+def last_periods(path, time, frequency):
+    """The last two whole periods of a state's transient, after start-up."""
     stop = float(time[-1])
     start = stop - 2.0 / frequency
     if start < START_UP_S:
         raise WaveError(f"{path}: ends at {stop * 1e9:.3f} ns, too short for two periods after start-up")
     check_density(path, time, start, stop, 2)
+    return start, stop
+
+
+def measure_state(path, frequency):
+    wave = read_wave(path, SWEEP_COLUMNS)
+    time = wave["time"]
+    start, stop = last_periods(path, time, frequency)
 
     lo = phasor(time, wave["lo"], frequency, start, stop)
     out = phasor(time, wave["out"], frequency, start, stop)

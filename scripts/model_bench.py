@@ -18,7 +18,6 @@ from iq_phase import WaveError
 ROOT = Path.cwd()
 MODEL_SOURCES = ("model/phase_rotator_pkg.sv", "model/channel_model.sv", "model/channel_report.sv",
                  "rtl/phase_update.sv")
-AXIS_LEVELS = (3, 6, 8, 11, 12, 14, 15)
 AXIS_COLUMNS = ("time", "lo", "out", "gate_i", "gate_q", "mid", "gain")
 ORDERS = (1, 3, 5)
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -74,11 +73,7 @@ def printed(text, name):
 def axis_phasors(path, frequency):
     wave = iq_phase.read_wave(path, AXIS_COLUMNS)
     time = wave["time"]
-    stop = float(time[-1])
-    start = stop - 2.0 / frequency
-    if start < iq_phase.START_UP_S:
-        raise WaveError(f"{path}: too short for two periods after start-up")
-    iq_phase.check_density(path, time, start, stop, 2)
+    start, stop = iq_phase.last_periods(path, time, frequency)
     lo = iq_phase.phasor(time, wave["lo"], frequency, start, stop)
     turn = lo / abs(lo)
 
@@ -122,12 +117,12 @@ def axis_parameters(folder, frequency, gates):
         for sign in (0, 1):
             # a dumped axis adds nothing to what the zero run gives
             weights += [(axis, sign, 0, index, 0j) for index in range(len(ORDERS))]
-            for level in AXIS_LEVELS:
+            for level in iq_phase.AXIS_LEVELS:
                 run = axis_phasors(folder / f"axis_{axis}_{sign}_{level:02d}.txt", frequency)
                 for index, order in enumerate(ORDERS):
                     added = run["mid"][index] - zero["mid"][index]
                     weights.append((axis, sign, level, index, added / turned(gates[axis], order)))
-                if level == AXIS_LEVELS[-1]:
+                if level == iq_phase.AXIS_LEVELS[-1]:
                     poles.append(run["gain"] / run["mid"][0])
                 if axis == 0 and sign == 0:
                     fit.append((abs(run["mid"][0]) / abs(gates[0]), run["out"]))
