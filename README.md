@@ -202,7 +202,8 @@ A whole `.ci/run` in a clean clone of commit e737705 took 21 min 22 s on
 8 cores: 14.2 min for the channel's rows, 3.8 min for its four planted
 faults, about 3 min for the build (the flow took 175 s of it) beside the
 script tests, and under a minute for the two drawn blocks. The run of commit
-17ba671, whose changes since are in the model bench's Python alone, took
+17ba671, which adds to it the review mends (a shared helper in the phase
+scripts and a reflowed RTL comment) and the docs, took
 20 min 30 s and gave the same figures. `make test`
 gives signoff twice the cores (`SIGNOFF_JOBS`), because signoff shares its
 cores among the planted faults and the settle fault's eight runs otherwise
