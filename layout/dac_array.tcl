@@ -17,15 +17,17 @@ set rows {
 }
 array set net {1 b0 2 b1 4 b2 8 b3 P k_p N k_n}
 
-# m2 output tracks of each unit row, relative to the row centre. Rows mirror
-# about the array centre so that every output is wired symmetrically.
+# m2 output tracks of each unit row, relative to the row centre. The group
+# tracks mirror about the array centre so that every group is wired
+# symmetrically. The keep-alive tracks swap slots between the two rows
+# instead, so k_p and k_n each take the slot next to b1 once.
 array set tracks {
-    4 {b3 1.5 b1 0.5 k_p -0.5 k_n -1.5}
+    4 {b3 1.5 b1 0.5 k_n -0.5 k_p -1.5}
     3 {b3 1.5 b2 0.5 b0 -0.5}
     2 {b3 -1.5 b2 -0.5 b0 0.5}
     1 {b3 -1.5 b1 -0.5 k_p 0.5 k_n 1.5}
 }
-set edge_nets {nbias b3 b2 b1 b0 k_p k_n}
+set edge_nets {nbias b3 b2 b1 b0}
 
 proc rect {layer x0 y0 x1 y1} {
     box values [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
@@ -137,11 +139,30 @@ foreach name $edge_nets {
     }
     incr n
 }
+
+# Keep-alive verticals run over the centre column, one each side of its
+# drain strip, 0.32 um from each other and from the vss straps. Their tracks
+# run only from the keep-alive unit to the vertical. With the slot swap above,
+# both verticals are 28.4 um long and see the same neighbours.
+array set keep_x [list k_p [expr {$middle - 0.36}] k_n [expr {$middle + 0.36}]]
+array set keep_role {k_p P k_n N}
+
+# m2 row tracks
 for {set r 1} {$r <= 4} {incr r} {
     set y [expr {$r * $pitch_y}]
     set row_tracks [concat $tracks($r) nbias 4.32 nbias -4.32]
     foreach {name slot} $row_tracks {
         set half [expr {$name eq "nbias" ? 0.18 : 0.3}]
+        if {[info exists keep_x($name)]} {
+            set column [expr {[lsearch [lindex $rows [expr {4 - $r}]] $keep_role($name)] + 1}]
+            set xu [expr {$column * $pitch_x}]
+            set xv $keep_x($name)
+            set yc [expr {$y + $slot}]
+            rect metal2 [expr {min($xu - 0.3, $xv - 0.2)}] [expr {$yc - $half}] [expr {max($xu + 0.3, $xv + 0.2)}] [expr {$yc + $half}]
+            rect via2 [expr {$xv - 0.14}] [expr {$yc - 0.14}] [expr {$xv + 0.14}] [expr {$yc + 0.14}]
+            lappend keep_y($name) $yc
+            continue
+        }
         set reach $edge($name)
         rect metal2 [expr {$middle - $reach - 0.3}] [expr {$y + $slot - $half}] [expr {$middle + $reach + 0.3}] [expr {$y + $slot + $half}]
         foreach sign {1 -1} {
@@ -151,10 +172,22 @@ for {set r 1} {$r <= 4} {incr r} {
     }
 }
 
-# ports, staggered on the left verticals, and vss mid-way along the lower bus
+# keep-alive verticals
+foreach name {k_p k_n} {
+    set xv $keep_x($name)
+    set keep_top($name) [expr {[tcl::mathfunc::max {*}$keep_y($name)] + 0.2}]
+    rect metal3 [expr {$xv - 0.2}] [expr {[tcl::mathfunc::min {*}$keep_y($name)] - 0.2}] [expr {$xv + 0.2}] $keep_top($name)
+}
+
+# ports, staggered on the left verticals, keep-alive at the top of their
+# verticals, and vss mid-way along the lower bus
 proc port {name x0 y0 x1 y1} {
     rect metal3 $x0 $y0 $x1 $y1
     label $name c metal3
+}
+foreach name {k_p k_n} {
+    set xv $keep_x($name)
+    port $name [expr {$xv - 0.2}] [expr {$keep_top($name) - 0.6}] [expr {$xv + 0.2}] $keep_top($name)
 }
 set n 0
 foreach name $edge_nets {

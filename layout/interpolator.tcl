@@ -12,10 +12,14 @@
 #   top     X  ia+ ia- ib- ib+  di+ di- dq- dq+  qb+ qb- qa- qa+  X
 #   bottom  X  ib+ ib- ia- ia+  di- di+ dq+ dq-  qa+ qa- qb- qb+  X
 #
-# Drain metal covers the outer half of each finger and source metal the inner
-# half, so the output tracks never cross a tail strip. m1 carries the device
-# strips and gate bars, m2 the row tracks and the gate channel between the
-# rows, m3 the vertical links, m4 the tail crossovers and vdd.
+# In each half device the second and fourth of the five diffusion strips go to
+# the output and the other three, both end strips among them, to the tail. The
+# outputs then see only diffusion shared between fingers, as the schematic's
+# ad assumes. Output strips carry m1 on the half of the finger away from the
+# gate channel and tail strips on the half next to it, so the output tracks
+# never cross a tail strip. m1 carries the device strips and gate bars, m2 the
+# row tracks and the gate channel between the rows, m3 the vertical links, m4
+# the tail crossovers and vdd.
 
 # sizes
 set finger_w 4.0             ;# um, every finger
@@ -104,8 +108,8 @@ dict set p w $finger_w
 dict set p l $gate_l
 dict set p nf $fingers
 dict set p guard 0
-dict set p viadrn -50
-dict set p viasrc +50
+dict set p viadrn +50
+dict set p viasrc -50
 sky130::sky130_fd_pr__nfet_01v8_lvt_draw $p
 
 # load resistor
@@ -146,10 +150,10 @@ for {set col 0} {$col < $ncol} {incr col} {
             stack $x [expr {$y + $end * $bar_y}] 1 3
         }
 
-        # source and drain strips down to their tracks
+        # odd strips to the output, even strips to the tail
         for {set strip 0} {$strip <= $fingers} {incr strip} {
             set xs [expr {$x + ($strip - $fingers / 2.0) * $finger_pitch}]
-            if {$strip % 2} {
+            if {$strip % 2 == 0} {
                 set yv [expr {$y + $side * $tail_y}]
             } elseif {($drain eq "out_p") == ($side > 0)} {
                 set yv [expr {$y + $side * $out_outer}]
@@ -183,10 +187,12 @@ foreach sx {-1 1} {
     }
 }
 
-# tail tracks: each pair of columns that shares a tail, both rows
+# Tail tracks: each pair of columns that shares a tail, both rows. They run
+# 0.1 um past the units to enclose the vias on the end strips.
+set tail_reach [expr {$unit_w / 2 + 0.1}]
 foreach {first side} {1 1 1 -1 3 1 3 -1 5 1 5 -1 7 1 7 -1 9 1 9 -1 11 1 11 -1} {
     set y [expr {$side * ($row_y + $tail_y)}]
-    rect m2 [expr {[column_x $first] - $unit_w / 2}] [expr {$y - 0.3}] [expr {[column_x [expr {$first + 1}]] + $unit_w / 2}] [expr {$y + 0.3}]
+    rect m2 [expr {[column_x $first] - $tail_reach}] [expr {$y - 0.3}] [expr {[column_x [expr {$first + 1}]] + $tail_reach}] [expr {$y + 0.3}]
 }
 
 # dump tails run straight between the rows
