@@ -6,7 +6,7 @@ SWEEP_DIR := build/signoff/phase_rotator.sim.sweep/spec/sweep
 JOBS ?= $(shell nproc)
 comma := ,
 
-.PHONY: all build flow bands crossed mismatch sweep logic test script-tests signoff pending clean
+.PHONY: all build flow bands crossed mismatch third-band sweep logic test script-tests signoff pending clean
 
 all: sweep
 
@@ -50,11 +50,22 @@ define sweep_table
 	cat build/$(1).md
 endef
 
-# Every corner at both band edges and centres; the table goes to the README
+# Every corner at the edges and centres of the three bands; the table goes to
+# the README. The third band's settling at the two corners that CI leaves out.
 BAND_CORNERS := tt,ss_hot,ss_cold,ff_cold
-BAND_GHZ := 1.1,1.3,1.5,2.2,2.6,3.0
+BAND_GHZ := 0.55,0.65,0.75,1.1,1.3,1.5,2.2,2.6,3.0
 bands: build
+	signoff sim signoff/phase_rotator.toml settle --corner ss_cold,ff_cold --at f_lo_ghz=0.65 -j $(JOBS) \
+		--out build/bands_settle > build/bands_settle.log
+	grep -h "settle_ns\|glitch_deg\|updates_off_target" build/bands_settle/spec/settle/*/post.log
 	$(call sweep_table,bands,signoff/phase_rotator.toml,--corner $(BAND_CORNERS) --at f_lo_ghz=$(BAND_GHZ) --samples 0)
+
+# The third band's mismatch run and model at every corner, which CI leaves out
+third-band: build
+	signoff sim signoff/phase_rotator.toml model --corner $(BAND_CORNERS) --at f_lo_ghz=0.65 -j $(JOBS) \
+		--out build/third_band_model > build/third_band_model.log
+	cat build/third_band_model/spec/table.md
+	$(call sweep_table,third_band_mismatch,signoff/phase_rotator.toml,--corner tt --at f_lo_ghz=0.65 --samples 10)
 
 # Ten fixed-seed mismatch samples at tt in both bands
 mismatch: build

@@ -4,14 +4,18 @@
 .param axis_q = 0
 .param negative = 0
 .param magnitude = 15
+.param startup_ns = {f_lo_ghz < 0.9 ? 2.5 : 2.0}
 .func bit(mask, index) {floor(mask/pow(2, index)) - 2*floor(mask/pow(2, index + 1))}
 
 .include spice/phase_rotator.spice
 .include benches/fixture.inc
 
-* a little over 1.5 ns of start-up, then two whole periods at 64 steps a period
-.csparam t_step = {1/(64*f_lo_ghz*1e9)}
-.csparam t_stop = {1.6e-9 + 2/(f_lo_ghz*1e9)}
+* The LO's ramp, then the channel's own settling, then two whole periods at
+* 32 steps a period. After the ramp the driver's offset and the tails take
+* about 1.5 ns to settle at ss_hot, and the third band's driver poles
+* 0.5 ns each.
+.csparam t_step = {t_lo/32}
+.csparam t_stop = {startup_ns*1e-9 + t_ramp + 2*t_lo}
 
 * Steering of the axis under test. A group whose magnitude bit is set goes
 * to t_p, or to t_n for a negative weight, and every other group is dumped.

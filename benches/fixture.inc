@@ -3,18 +3,24 @@
 .param f_lo = {f_lo_ghz*1e9}
 .param t_lo = {1/f_lo}
 .param band_high = {f_lo_ghz > 2 ? 1 : 0}
+.param band_third = {f_lo_ghz < 0.9 ? 1 : 0}
 
 * supply
 vdd vdd 0 {vdd}
 
 * LO: 0 dBm available from a 100 ohm differential source (0.894 V peak emf)
-vlo_p src_p 0 sin(0 0.4472 {f_lo} 0 0 0)
-vlo_n src_n 0 sin(0 -0.4472 {f_lo} 0 0 0)
+* through a generator DC block (20 pF, 2 ns with the source and the 50 ohm
+* termination). A sine switched on at t = 0 leaves a tail of about
+* A/(omega tau) on the block and on every other slow node of the filter (the
+* band twins' switch nodes take 6 to 12 ns), and the tails reach I and not Q.
+* The LO is a cosine under a raised-cosine ramp of two whole periods, whose
+* first-order tail is zero for every time constant, so each state starts
+* from an operating point with no LO and is in steady state after the ramp.
+.param t_ramp = {2*t_lo}
+blo_p src_p 0 v = 0.4472*(time < t_ramp ? 0.5 - 0.5*cos(3.14159265*time/t_ramp) : 1)*cos(6.28318531*f_lo*time)
+blo_n src_n 0 v = -0.4472*(time < t_ramp ? 0.5 - 0.5*cos(3.14159265*time/t_ramp) : 1)*cos(6.28318531*f_lo*time)
 rsrc_p src_p blk_p 50
 rsrc_n src_n blk_n 50
-
-* Generator DC block. The OP charges it to the input bias, so the
-* transient starts with no slow tail.
 cblk_p blk_p lo_p 20p
 cblk_n blk_n lo_n 20p
 
@@ -22,14 +28,15 @@ cblk_n blk_n lo_n 20p
 iref vdd iref dc 100u
 rref vdd iref 1meg
 
-* band select, 0 is the low band
+* band select: band = 1 is the high band, else band_lf = 1 the third band
 vband band 0 {vdd*band_high}
+vband_lf band_lf 0 {vdd*band_third}
 
 * mixer LO port
 cmix_p out_p 0 150f
 cmix_n out_n 0 150f
 
-xdut vdd 0 lo_p lo_n out_p out_n iref band
+xdut vdd 0 lo_p lo_n out_p out_n iref band band_lf
 + si0 si1 si2 si3 si4 si5 si6 si7 si8 si9 si10 si11
 + sq0 sq1 sq2 sq3 sq4 sq5 sq6 sq7 sq8 sq9 sq10 sq11
 + phase_rotator

@@ -3,25 +3,31 @@
 .param f_lo = {f_lo_ghz*1e9}
 .param t_lo = {1/f_lo}
 .param band_high = {f_lo_ghz > 2 ? 1 : 0}
-.param t_start = {ceil(1.5e-9/t_lo)*t_lo}
+.param band_third = {f_lo_ghz < 0.9 ? 1 : 0}
+.param startup_ns = {f_lo_ghz < 0.9 ? 2.5 : 2.0}
+.param t_start = {2*t_lo + ceil(startup_ns*1e-9/t_lo)*t_lo}
 .param t_stop = {t_start + 2*t_lo}
 
 * supplies, the chain alone on vdd
 vdd vdd 0 {vdd}
 vaux aux 0 {vdd}
 vband band 0 {vdd*band_high}
+vband_lf band_lf 0 {vdd*band_third}
 
-* LO, 0 dBm available from 100 ohm, through the generator DC block
-vlo_p src_p 0 sin(0 0.4472 {f_lo} 0 0 0)
-vlo_n src_n 0 sin(0 -0.4472 {f_lo} 0 0 0)
+* LO, 0 dBm available from 100 ohm, through the generator DC block, as a
+* cosine under a two-period raised-cosine ramp, as in the channel's fixture
+.param t_ramp = {2*t_lo}
+blo_p src_p 0 v = 0.4472*(time < t_ramp ? 0.5 - 0.5*cos(3.14159265*time/t_ramp) : 1)*cos(6.28318531*f_lo*time)
+blo_n src_n 0 v = -0.4472*(time < t_ramp ? 0.5 - 0.5*cos(3.14159265*time/t_ramp) : 1)*cos(6.28318531*f_lo*time)
 rsrc_p src_p blk_p 50
 rsrc_n src_n blk_n 50
 cblk_p blk_p lo_p 20p
 cblk_n blk_n lo_n 20p
 
-* correlation references, unconnected to the chain
-vref_c ref_c 0 sin(0 1 {f_lo} 0 0 90)
-vref_s ref_s 0 sin(0 1 {f_lo} 0 0 0)
+* correlation references, 90 deg ahead of the source and in phase with it,
+* unconnected to the chain
+vref_c ref_c 0 sin(0 1 {f_lo} 0 0 180)
+vref_s ref_s 0 sin(0 1 {f_lo} 0 0 90)
 
 * bias block stand-in, one 100 uA diode per ibias net
 ibuf aux ib_buf dc 100u
@@ -31,9 +37,10 @@ xdlim ib_lim ib_lim 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 p
 
 * chain
 xbuf vdd 0 lo_p lo_n buf_p buf_n ib_buf lo_buffer
-xppf vdd 0 buf_p buf_n i_p i_n q_p q_n band polyphase
-xlim_i vdd 0 i_p i_n gi_p gi_n ib_lim iq_limiter
-xlim_q vdd 0 q_p q_n gq_p gq_n ib_lim iq_limiter
+xdec vdd 0 band band_lf sel_low sel_lf band_decode
+xppf vdd 0 buf_p buf_n i_p i_n q_p q_n sel_low sel_lf polyphase
+xlim_i vdd 0 i_p i_n gi_p gi_n ib_lim sel_lf iq_limiter
+xlim_q vdd 0 q_p q_n gq_p gq_n ib_lim sel_lf iq_limiter
 
 * interpolator gate load per axis: two lvt pairs and 10 fF of wire per side
 .subckt quad_load vdd g_p g_n

@@ -1,4 +1,4 @@
-* Settle: element 0 stepped through codes 0, 16, 9, 7, 31, 9 by phase_update in d_cosim
+* Settle: element 0 stepped through codes 0, 16, 9, 7, 31, 9, 2, 3 by phase_update in d_cosim
 
 .param f_lo_ghz = 1.3
 
@@ -12,8 +12,8 @@ aclk [clk] [clk_d] clock_adc
 .model clock_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 
 * Reset, writes and strobes of tb/settle_sequence.sv. The updates land on the
-* clock edges at 45, 75, 105, 135 and 165 ns. Icarus can run once in a
-* process, so this deck holds a single analysis.
+* clock edges at 45, 75, 105, 135, 165, 195 and 225 ns. Icarus can run once
+* in a process, so this deck holds a single analysis.
 acosim [clk_d] [strobe_d sq11_d sq10_d sq9_d sq8_d sq7_d sq6_d sq5_d sq4_d
 + sq3_d sq2_d sq1_d sq0_d si11_d si10_d si9_d si8_d si7_d si6_d si5_d si4_d
 + si3_d si2_d si1_d si0_d] sequence
@@ -81,7 +81,7 @@ asteer [strobe_d si0_r si1_r si2_r si3_r si4_r si5_r si6_r si7_r si8_r si9_r
 + sq4 sq5 sq6 sq7 sq8 sq9 sq10 sq11] steer_dac
 .model steer_dac dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 
-.tran {t_lo/32} 196n 0 {t_lo/32}
+.tran {t_lo/32} 256n 0 {t_lo/32}
 
 .control
 set num_threads=1
@@ -91,14 +91,14 @@ run
 
 * Lowest unit node of any DAC group from just before the first update. A
 * group left with no switch on pulls its node toward ground.
-meas tran low_i0 min v(xdut.bi0) from=40n to=196n
-meas tran low_i1 min v(xdut.bi1) from=40n to=196n
-meas tran low_i2 min v(xdut.bi2) from=40n to=196n
-meas tran low_i3 min v(xdut.bi3) from=40n to=196n
-meas tran low_q0 min v(xdut.bq0) from=40n to=196n
-meas tran low_q1 min v(xdut.bq1) from=40n to=196n
-meas tran low_q2 min v(xdut.bq2) from=40n to=196n
-meas tran low_q3 min v(xdut.bq3) from=40n to=196n
+meas tran low_i0 min v(xdut.bi0) from=40n to=256n
+meas tran low_i1 min v(xdut.bi1) from=40n to=256n
+meas tran low_i2 min v(xdut.bi2) from=40n to=256n
+meas tran low_i3 min v(xdut.bi3) from=40n to=256n
+meas tran low_q0 min v(xdut.bq0) from=40n to=256n
+meas tran low_q1 min v(xdut.bq1) from=40n to=256n
+meas tran low_q2 min v(xdut.bq2) from=40n to=256n
+meas tran low_q3 min v(xdut.bq3) from=40n to=256n
 compose lows values low_i0 low_i1 low_i2 low_i3 low_q0 low_q1 low_q2 low_q3
 let unit_node_min_mv = 1000*vecmin(lows)
 print unit_node_min_mv

@@ -113,6 +113,41 @@ Measurement window
    femtoseconds short of the 1.5 ns start-up, which the phase script
    rightly refused. The transient now runs 1.6 ns plus two periods.
 
+Sweep states measured before they settled
+   Each state switched a sine on at t = 0 and measured two periods after
+   1.6 ns. The generator DC block (20 pF, 2 ns) kept a tail of about
+   A/(omega tau), which the filter passes to I and not to Q, and the output
+   mean moved by up to 62 mV between the two measured periods (ss_cold,
+   1.3 GHz). Starting the sine at the phase that leaves the block no tail
+   removed that tail but not the next one: each band twin's switch node sits
+   on 20 kohm to ground between two MIM halves, a high-pass of 6 to 12 ns,
+   and the sine's start leaves a tail on it too. With the block's tail gone
+   the output phase still moved 0.66 deg from one period to the next. The
+   LO is now a cosine under a raised-cosine ramp of two whole periods, whose
+   first-order tail is zero for every time constant, and each state
+   measures its two periods 2.0 ns after the ramp (2.5 ns in the third
+   band). The extra time covers the channel's own settling after the LO
+   comes up, a damped swing of the driver's offset and the tails'
+   operating point of about 1.5 ns at ss_hot. ``iq_phase.py`` now refuses
+   a state whose phase or mean moves between its two periods by more than
+   would keep the two-period figure within 0.1 deg of its steady state,
+   for a residual that decays in 2 ns or less. Runs of
+   the sweep deck at ss_hot with 10 ns after the ramp gave the same RMS
+   phase error within 0.01 deg in the low and third bands.
+
+Sweep at 32 steps a period
+   The longer start-up took every sweep state from about 260 to 420 steps at
+   1.3 GHz and from 395 to 590 at 2.6 GHz, which CI's CPU budget cannot
+   carry over 40 sweep and model runs. The sweep and axis decks now step at
+   a 32nd of a period, as the settle deck already did. At ss_hot the
+   32-state figures moved by at most 0.01 deg for the I/Q correlation
+   phase, 0.02 deg for the phase of sign(out), 3 mV of swing and 0.15
+   points of harmonic (1.3 and 2.6 GHz, 1.6 ns after the ramp), and each
+   state's phase moved by the same 0.38 to 0.45 deg, which the RMS figure
+   removes with the mean. Each state also sets the steering sources with
+   ``alter`` rather than re-parsing the circuit, which gives the same
+   waveforms to the last digit and saves about 5%.
+
 Corners and the drawn core
 --------------------------
 

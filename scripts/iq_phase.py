@@ -19,6 +19,21 @@ MIN_SAMPLES_PER_PERIOD = 8
 SETTLE_BAND_DEG = 2.0
 HOLD_PERIODS = 3
 
+# Settling of a sweep state. A residual that decays as exp(-t/tau), with tau up to
+# 2 ns (the generator DC block, the slowest pole of the LO path), falls by
+# r = exp(-T/tau) from one LO period to the next.
+# - If the two measured periods' phases differ by delta, their average sits
+#   delta*(1 + r)/(2*(1 - r)) off the steady state, so a state whose phase moves by
+#   more than SETTLED_ERROR_DEG*2*(1 - r)/(1 + r) is refused: 0.019 deg at 2.6 GHz,
+#   0.038 deg at 1.3 GHz.
+# - A steady offset of out moves neither phase, but a decaying one leaks into the
+#   fundamental. If the mean moves by dm from one period to the next, the leak over
+#   both periods is dm*(1 + r)*x/(2*pi*(1 - r)) of the amplitude, with x = T/tau, so
+#   dm is held to radians(SETTLED_ERROR_DEG)*2*pi*(1 - r)/((1 + r)*x) of the
+#   amplitude: about 0.0055 in every band.
+SETTLED_ERROR_DEG = 0.1
+SLOWEST_TAU_S = 2e-9
+
 SWEEP_COLUMNS = ("time", "lo", "out", "gate_i", "gate_q", "cm", "idd")
 SETTLE_COLUMNS = ("time", "lo", "out", "clk", "strobe")
 
@@ -164,6 +179,40 @@ def last_periods(path, time, frequency):
     return start, stop
 
 
+def settled_bound_deg(frequency):
+    ratio = math.exp(-1.0 / (frequency * SLOWEST_TAU_S))
+    return SETTLED_ERROR_DEG * 2.0 * (1.0 - ratio) / (1.0 + ratio)
+
+
+def settled_mean_bound(frequency):
+    """Largest move of out's mean from one period to the next, over its amplitude."""
+    periods = 1.0 / (frequency * SLOWEST_TAU_S)
+    ratio = math.exp(-periods)
+    return math.radians(SETTLED_ERROR_DEG) * 2.0 * math.pi * (1.0 - ratio) / ((1.0 + ratio) * periods)
+
+
+def period_drift(time, lo, out, frequency, start, stop):
+    """Change of out's phase (deg) and mean (over its amplitude) from the first period to the second."""
+    middle = 0.5 * (start + stop)
+    halves = ((start, middle), (middle, stop))
+    phases = [np.angle(phasor(time, out, frequency, *half)) - np.angle(phasor(time, lo, frequency, *half))
+              for half in halves]
+    means = [time_mean(time, out, *half) for half in halves]
+    amplitude = abs(phasor(time, out, frequency, start, stop))
+    return float(wrap(np.degrees(phases[1] - phases[0]))), (means[1] - means[0]) / amplitude
+
+
+def check_settled(path, time, lo, out, frequency, start, stop):
+    bound = settled_bound_deg(frequency)
+    phase, mean = period_drift(time, lo, out, frequency, start, stop)
+    if abs(phase) > bound:
+        raise WaveError(f"{path}: not settled, the phase of out moves {phase:+.4f} deg from one period "
+                        f"to the next, above {bound:.4f} deg")
+    if abs(mean) > settled_mean_bound(frequency):
+        raise WaveError(f"{path}: not settled, the mean of out moves {mean:+.2e} of its amplitude from one "
+                        f"period to the next, above {settled_mean_bound(frequency):.2e}")
+
+
 def measure_state(path, frequency):
     wave = read_wave(path, SWEEP_COLUMNS)
     time = wave["time"]
@@ -173,6 +222,7 @@ def measure_state(path, frequency):
     out = phasor(time, wave["out"], frequency, start, stop)
     if abs(lo) == 0 or abs(out) == 0:
         raise WaveError(f"{path}: no signal at the LO frequency")
+    check_settled(path, time, wave["lo"], wave["out"], frequency, start, stop)
     phase = float(wrap(np.degrees(np.angle(out) - np.angle(lo))))
     switch = switch_phasor(path, time, wave["out"], frequency, start, stop)
     harmonics = [abs(phasor(time, wave["out"], order * frequency, start, stop)) for order in (3, 5)]

@@ -74,6 +74,7 @@ def axis_phasors(path, frequency):
     wave = iq_phase.read_wave(path, AXIS_COLUMNS)
     time = wave["time"]
     start, stop = iq_phase.last_periods(path, time, frequency)
+    iq_phase.check_settled(path, time, wave["lo"], wave["out"], frequency, start, stop)
     lo = iq_phase.phasor(time, wave["lo"], frequency, start, stop)
     turn = lo / abs(lo)
 
@@ -90,7 +91,7 @@ def axis_phasors(path, frequency):
 
 
 def chain_gates(text):
-    """I and Q gate drives of the input-chain bench against the LO, sin(wt) at the source."""
+    """I and Q gate drives of the input-chain bench against the LO at the source."""
     gates = []
     for axis in ("i", "q"):
         cosine, sine = printed(text, f"g{axis}c"), printed(text, f"g{axis}s")

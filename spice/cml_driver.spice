@@ -1,6 +1,6 @@
 * CML driver into the mixer LO port: band-switched filter, gain stage, limiter
 
-.subckt cml_driver vdd vss in_p in_n out_p out_n ibias band
+.subckt cml_driver vdd vss in_p in_n out_p out_n ibias sel_low sel_lf
 
 * The quads switch hard, so the interpolator output carries about 20% of
 * third harmonic that turns against the fundamental with code, and a
@@ -10,10 +10,6 @@
 * Everything ahead of the limiter stays linear, so the poles filter the
 * interpolator's harmonics and not harmonics of their own making.
 
-* band select, switches on for band = 0
-xminvp bandb band vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xminvn bandb band vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
 * input pole on the interpolator's 200 ohm loads
 xcf_p in_p vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * 200 fF, pole near 2 GHz with the node's own capacitance
@@ -21,12 +17,20 @@ xcf_n in_n vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcs_p in_p xs_p sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
 * 560 fF more in the low band, pole near 1 GHz
 xcs_n in_n xs_n sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
-xms_p xs_p bandb vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xms_p xs_p sel_low vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 * about 20 ohm on at ss_cold, against 300 ohm of the cap at 1.3 GHz
-xms_n xs_n bandb vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xms_n xs_n sel_low vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xrs_p xs_p vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 * 20 kohm, holds the off switch's drain at ground
 xrs_n xs_n vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
+xcl_p in_p xl_p sky130_fd_pr__cap_mim_m3_1 w=21.0 l=21.0
+* 900 fF more in the third band, the node's whole low-band capacitance
+xcl_n in_n xl_n sky130_fd_pr__cap_mim_m3_1 w=21.0 l=21.0
+xml_p xl_p sel_lf vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+* as the low-band switch, about 20 ohm against 270 ohm of the cap at 0.65 GHz
+xml_n xl_n sel_lf vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrl_p xl_p vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
+xrl_n xl_n vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 
 * gain stage
 * W = 16 um at 0.6 mA a side, undegenerated for gain
@@ -45,10 +49,17 @@ xcaf_n a_n vss sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
 xcas_p a_p xa_p sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
 * 165 fF more in the low band
 xcas_n a_n xa_n sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
-xmas_p xa_p bandb vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xmas_n xa_n bandb vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmas_p xa_p sel_low vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmas_n xa_n sel_low vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xras_p xa_p vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 xras_n xa_n vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
+xcal_p a_p xal_p sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6
+* 280 fF more in the third band
+xcal_n a_n xal_n sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6
+xmal_p xal_p sel_lf vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmal_n xal_n sel_lf vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xral_p xal_p vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
+xral_n xal_n vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 
 * limiter
 * W = 30 um, because a 20 um pair did not limit at ss_hot

@@ -1,6 +1,6 @@
 * I/Q limiter, one axis
 
-.subckt iq_limiter vdd vss in_p in_n out_p out_n ibias
+.subckt iq_limiter vdd vss in_p in_n out_p out_n ibias sel_lf
 
 * limiting pair
 xm1 out_n in_p tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
@@ -22,5 +22,20 @@ xmt tail ibias vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=20 ad=11.6 as=12.76
 xrl_p vdd out_p vss sky130_fd_pr__res_high_po w=1.41 l=1.40
 * 600 ohm, 0.3 V common-mode drop at 0.5 mA
 xrl_n vdd out_n vss sky130_fd_pr__res_high_po w=1.41 l=1.40
+
+* Third-band load pole. The loads and the quads' gates put a pole near
+* 2.2 GHz, which leaves edges at 0.55 GHz sharp enough to switch the quads
+* harder than in the low band. Doubling the node's capacitance halves the
+* pole, so the quads see the low band's edges an octave down.
+xcl_p out_p xl_p sky130_fd_pr__cap_mim_m3_1 w=7.56 l=7.56
+* 120 fF, about the node's own capacitance
+xcl_n out_n xl_n sky130_fd_pr__cap_mim_m3_1 w=7.56 l=7.56
+xml_p xl_p sel_lf vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+* Narrow, because its junctions load the limiter output in the other bands.
+* About 160 ohm on, against 2 kohm of the cap at 0.65 GHz.
+xml_n xl_n sel_lf vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+xrx_p xl_p vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
+* 20 kohm, holds the off switch's drain at ground
+xrx_n xl_n vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 
 .ends iq_limiter

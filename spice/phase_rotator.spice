@@ -1,6 +1,7 @@
 * Phase rotator channel, top level
 
 .include spice/bias.spice
+.include spice/band_decode.spice
 .include spice/lo_buffer.spice
 .include spice/polyphase.spice
 .include spice/iq_limiter.spice
@@ -9,19 +10,20 @@
 .include spice/dac_steer.spice
 .include spice/cml_driver.spice
 
-.subckt phase_rotator vdd vss lo_p lo_n out_p out_n iref band
+.subckt phase_rotator vdd vss lo_p lo_n out_p out_n iref band band_lf
 + si0 si1 si2 si3 si4 si5 si6 si7 si8 si9 si10 si11
 + sq0 sq1 sq2 sq3 sq4 sq5 sq6 sq7 sq8 sq9 sq10 sq11
 
 xbias vdd vss iref ib_buf ib_lim ib_drv nbias dump_g bias
+xdec vdd vss band band_lf sel_low sel_lf band_decode
 
 * LO path
 xbuf vdd vss lo_p lo_n buf_p buf_n ib_buf lo_buffer
-xppf vdd vss buf_p buf_n pi_p pi_n pq_p pq_n band polyphase
-xlim_i vdd vss pi_p pi_n gi_p gi_n ib_lim iq_limiter
-xlim_q vdd vss pq_p pq_n gq_p gq_n ib_lim iq_limiter
+xppf vdd vss buf_p buf_n pi_p pi_n pq_p pq_n sel_low sel_lf polyphase
+xlim_i vdd vss pi_p pi_n gi_p gi_n ib_lim sel_lf iq_limiter
+xlim_q vdd vss pq_p pq_n gq_p gq_n ib_lim sel_lf iq_limiter
 xint vdd vss gi_p gi_n gq_p gq_n mid_p mid_n ti_p ti_n tq_p tq_n dump_i dump_q dump_g interpolator
-xdrv vdd vss mid_p mid_n out_p out_n ib_drv band cml_driver
+xdrv vdd vss mid_p mid_n out_p out_n ib_drv sel_low sel_lf cml_driver
 
 * weights
 xarr_i vss nbias bi0 bi1 bi2 bi3 ti_p ti_n dac_array

@@ -6,11 +6,12 @@ module settle_sequence (
     output logic [24:0] to_spice
 );
 
-    // Element 0's updates land on rising clock edges 4, 7, 10, 13 and 16,
-    // counted from 0 (45 to 165 ns in the deck)
-    localparam int UPDATES = 5;
+    // Element 0's updates land on rising clock edges 4, 7, 10, 13, 16, 19
+    // and 22, counted from 0 (45 to 225 ns in the deck). The last, 2 to 3,
+    // is a major carry of Q (6 to 8), where every group of Q moves.
+    localparam int UPDATES = 7;
     localparam int FIRST_UPDATE = 4;
-    localparam logic [5*UPDATES-1:0] CODES = {5'd9, 5'd31, 5'd7, 5'd9, 5'd16};
+    localparam logic [5*UPDATES-1:0] CODES = {5'd3, 5'd2, 5'd9, 5'd31, 5'd7, 5'd9, 5'd16};
 
     // Steering bits that are high at code 0
     localparam logic [11:0] RESET_I = 12'b001001001001;

@@ -34,12 +34,13 @@ def write_wave(path, columns):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def jittered_time(stop, seed, per_period=100, warp=0.0):
+def jittered_time(stop, seed, per_period=100, warp=0.0, frequency=FREQUENCY):
     """Variable-step time axis, denser on one half of each LO period when warp is set."""
     rng = np.random.default_rng(seed)
-    count = int(1.5 * stop / PERIOD * per_period) + 10
-    uniform = np.concatenate(([0.0], np.cumsum(PERIOD / per_period * rng.uniform(0.6, 1.4, count))))
-    time = uniform + warp / OMEGA * (1 - np.cos(OMEGA * uniform))
+    period, omega = 1 / frequency, 2 * math.pi * frequency
+    count = int(1.5 * stop / period * per_period) + 10
+    uniform = np.concatenate(([0.0], np.cumsum(period / per_period * rng.uniform(0.6, 1.4, count))))
+    time = uniform + warp / omega * (1 - np.cos(omega * uniform))
     time = time[time < stop]
     return np.append(time, stop)
 
@@ -72,12 +73,17 @@ def assert_fails(result):
 # sweep states
 
 def write_state(path, phase_deg, amplitude=0.3, lo_phase_deg=0.0, idd=-0.010, cm=1.3,
-                gate=(0.6, 0.6), negative_gate=None, seed=0, stop=2.6e-9, columns=None):
-    time = jittered_time(stop, seed, warp=0.5)
-    angle = OMEGA * time + math.radians(lo_phase_deg)
+                gate=(0.6, 0.6), negative_gate=None, seed=0, stop=2.6e-9, columns=None,
+                frequency=FREQUENCY, per_period=100, phase_drift=None, offset=None):
+    """A sweep state, with out's phase (deg) and offset (V) moved by functions of time when given."""
+    time = jittered_time(stop, seed, per_period=per_period, warp=0.5, frequency=frequency)
+    omega = 2 * math.pi * frequency
+    angle = omega * time + math.radians(lo_phase_deg)
     out_angle = angle + math.radians(phase_deg)
     # Start-up at a wrong phase, well before the window
     out_angle = np.where(time < 1.2e-9, out_angle + math.radians(60), out_angle)
+    if phase_drift is not None:
+        out_angle = out_angle + np.radians(phase_drift(time))
 
     gates = {}
     for name, peak in zip(("gate_i", "gate_q"), gate):
@@ -90,11 +96,11 @@ def write_state(path, phase_deg, amplitude=0.3, lo_phase_deg=0.0, idd=-0.010, cm
     wave = {
         "time": time,
         "lo": 0.45 * np.cos(angle),
-        "out": amplitude * np.cos(out_angle),
+        "out": amplitude * np.cos(out_angle) + (0.0 if offset is None else offset(time)),
         "gate_i": gates["gate_i"],
         "gate_q": gates["gate_q"],
-        "cm": cm + 0.02 * np.sin(OMEGA * time),
-        "idd": idd + 0.002 * np.sin(OMEGA * time),
+        "cm": cm + 0.02 * np.sin(omega * time),
+        "idd": idd + 0.002 * np.sin(omega * time),
     }
     if columns is not None:
         wave = {name: wave[name] for name in columns}
@@ -204,9 +210,9 @@ def test_sweep_figures(tmp_path, worst):
 
 # phase of the fundamental of sign(out), which a switching mixer acts on
 
-def write_shaped_state(path, shape, lo_phase_deg=-71.0, seed=5):
+def write_shaped_state(path, shape, lo_phase_deg=-71.0, seed=5, per_period=100):
     """A state whose out is shape(angle of the LO), with every other column plain."""
-    time = jittered_time(2.6e-9, seed, warp=0.5)
+    time = jittered_time(2.6e-9, seed, per_period=per_period, warp=0.5)
     angle = OMEGA * time + math.radians(lo_phase_deg)
     write_wave(path, {
         "time": time,
@@ -228,7 +234,10 @@ def square(angle, phase_deg, amplitude):
 @pytest.mark.parametrize("amplitude", [0.4, -0.4])
 def test_square_wave_switch_phase(tmp_path, phase_deg, amplitude):
     path = tmp_path / "state.txt"
-    write_shaped_state(path, lambda angle: square(angle, phase_deg, amplitude))
+    # The chords across the clipped corners change from period to period with the random
+    # steps. At 100 samples a period that moves the phase by up to 6 times the settling
+    # bound, so these states are sampled 8 times finer.
+    write_shaped_state(path, lambda angle: square(angle, phase_deg, amplitude), per_period=800)
     time = iq_phase.read_wave(path, ("time", "out"))
     crossings, _ = iq_phase.zero_crossings(time["time"], time["out"])
     assert not np.any(np.isin(crossings, time["time"]))
@@ -373,6 +382,135 @@ def test_bad_arguments_fail(capsys, good_sweep):
     assert_fails(run_inline(capsys, "sweep", good_sweep, "--f-ghz", "-1"))
     assert_fails(run_inline(capsys, "settle", good_sweep / "state_00.txt", "--f-ghz", F_GHZ, "--codes", "0"))
     assert_fails(run_inline(capsys, "settle", good_sweep / "state_00.txt", "--f-ghz", F_GHZ, "--codes", "0,32"))
+
+
+# states that have not settled
+
+# Largest change from one period to the next: of the phase, 0.1 deg * 2*tanh(T/(2*2 ns)),
+# and of the mean over the amplitude, radians(0.1) * 2*pi*tanh(T/(2*2 ns))/(T/2 ns)
+BOUND_DEG = {1.3: 0.037994, 2.6: 0.019172}
+MEAN_BOUND = {1.3: 5.4165e-3, 2.6: 5.4663e-3}
+DC_BLOCK_TAU = 2e-9
+
+
+def bench_stop(f_ghz):
+    """End of a state after 1.6 ns of start-up and two periods, and the period."""
+    period = 1 / (f_ghz * 1e9)
+    return 1.6e-9 + 2 * period, period
+
+
+def drift(path, f_ghz):
+    wave = iq_phase.read_wave(path, iq_phase.SWEEP_COLUMNS)
+    start, stop = iq_phase.last_periods(path, wave["time"], f_ghz * 1e9)
+    return iq_phase.period_drift(wave["time"], wave["lo"], wave["out"], f_ghz * 1e9, start, stop)
+
+
+def decaying(size):
+    return lambda time: size * np.exp(-time / DC_BLOCK_TAU)
+
+
+def ramp(change, period, stop):
+    """Moves by change every period and reaches zero at stop."""
+    return lambda time: change * (time - stop) / period
+
+
+@pytest.mark.parametrize("f_ghz", [1.3, 2.6])
+def test_settled_state_passes(tmp_path, f_ghz):
+    stop, _ = bench_stop(f_ghz)
+    path = tmp_path / "state.txt"
+    write_state(path, -122.0, amplitude=0.21, lo_phase_deg=-71.0, idd=-0.0105, cm=1.25, gate=(0.55, 0.6),
+                seed=3, stop=stop, frequency=f_ghz * 1e9)
+    phase, mean = drift(path, f_ghz)
+    assert abs(phase) < 0.5 * BOUND_DEG[f_ghz]
+    assert abs(mean) < 0.5 * MEAN_BOUND[f_ghz]
+
+    state = iq_phase.measure_state(path, f_ghz * 1e9)
+    assert abs(iq_phase.wrap(state.phase_deg + 122.0)) < 0.05
+    assert abs(iq_phase.wrap(state.switch_deg + 122.0)) < 0.05
+    assert state.amplitude == pytest.approx(0.21, rel=2e-3)
+    assert state.swing == pytest.approx(0.42, rel=2e-3)
+    assert state.harmonic < 1e-3
+    assert state.idd == pytest.approx(-0.0105, abs=2e-5)
+    assert state.cm == pytest.approx(1.25, abs=2e-4)
+    assert state.gate == pytest.approx(0.55, rel=2e-3)
+
+
+# A 0.5 V tail moves the mean about 60 mV from one period to the next at 1.3 GHz, as
+# the generator DC block did on the sine-start bench. A 50 mV tail still moves the phase
+# by about 0.25 deg.
+@pytest.mark.parametrize("size", [0.5, -0.5, 0.05, -0.05])
+def test_decaying_offset_is_refused(tmp_path, size):
+    f_ghz, amplitude = 1.3, 0.47
+    stop, period = bench_stop(f_ghz)
+    path = tmp_path / "state.txt"
+    write_state(path, 37.0, amplitude=amplitude, seed=3, stop=stop, frequency=f_ghz * 1e9, per_period=400,
+                offset=decaying(size))
+
+    ratio = math.exp(-period / DC_BLOCK_TAU)
+    change = -size * DC_BLOCK_TAU / period * math.exp(-(stop - 2 * period) / DC_BLOCK_TAU) * (1 - ratio) ** 2
+    # The tail's own fundamental adds a few percent to the amplitude at 0.5 V
+    assert drift(path, f_ghz)[1] == pytest.approx(change / amplitude, rel=0.05)
+    with pytest.raises(iq_phase.WaveError, match="state.txt: not settled"):
+        iq_phase.measure_state(path, f_ghz * 1e9)
+
+
+def test_sweep_refuses_unsettled_state(tmp_path, capsys, good_sweep):
+    directory = tmp_path / "sweep"
+    shutil.copytree(good_sweep, directory)
+    write_state(directory / "state_05.txt", 233.0, seed=5, offset=decaying(0.3))
+    result = run_inline(capsys, "sweep", directory, "--f-ghz", F_GHZ)
+    assert_fails(result)
+    assert "state_05.txt: not settled" in result.stderr
+
+
+UNEQUAL_PERIODS = {
+    "phase of period 1 above": ("phase", -1),
+    "phase of period 1 below": ("phase", 1),
+    "mean of period 1 above": ("mean", -1),
+    "mean of period 1 below": ("mean", 1),
+}
+
+
+def write_unequal(path, f_ghz, quantity, change, amplitude=0.21):
+    """A state whose phase (deg) or mean (over the amplitude) moves by change every period."""
+    stop, period = bench_stop(f_ghz)
+    if quantity == "phase":
+        moved = {"phase_drift": ramp(change, period, stop)}
+    else:
+        moved = {"offset": ramp(change * amplitude, period, stop)}
+    write_state(path, 37.0, amplitude=amplitude, seed=3, stop=stop, frequency=f_ghz * 1e9, per_period=400,
+                **moved)
+
+
+@pytest.mark.parametrize("case", list(UNEQUAL_PERIODS))
+def test_unequal_periods_are_refused(tmp_path, case):
+    quantity, sign = UNEQUAL_PERIODS[case]
+    bounds = {"phase": BOUND_DEG[F_GHZ], "mean": MEAN_BOUND[F_GHZ]}
+    change = 3 * sign * bounds[quantity]
+    path = tmp_path / "state.txt"
+    write_unequal(path, F_GHZ, quantity, change)
+
+    phase, mean = drift(path, F_GHZ)
+    moved, still, still_bound = (phase, mean, "mean") if quantity == "phase" else (mean, phase, "phase")
+    assert moved == pytest.approx(change, rel=0.02)
+    assert abs(still) < 0.02 * bounds[still_bound]
+    with pytest.raises(iq_phase.WaveError, match=f"not settled, the {quantity} of out"):
+        iq_phase.measure_state(path, FREQUENCY)
+
+
+@pytest.mark.parametrize("f_ghz", [1.3, 2.6])
+@pytest.mark.parametrize("quantity", ["phase", "mean"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settling_bound(tmp_path, f_ghz, quantity, sign):
+    under, over = tmp_path / "under.txt", tmp_path / "over.txt"
+    bound = BOUND_DEG[f_ghz] if quantity == "phase" else MEAN_BOUND[f_ghz]
+    write_unequal(under, f_ghz, quantity, 0.9 * sign * bound)
+    write_unequal(over, f_ghz, quantity, 1.1 * sign * bound)
+
+    state = iq_phase.measure_state(under, f_ghz * 1e9)
+    assert abs(iq_phase.wrap(state.phase_deg - 37.0)) < 0.05
+    with pytest.raises(iq_phase.WaveError, match=f"not settled, the {quantity} of out"):
+        iq_phase.measure_state(over, f_ghz * 1e9)
 
 
 # settle file
@@ -545,3 +683,11 @@ def test_axis_rejects_missing_state(tmp_path, capsys):
     write_axis(tmp_path / "axis", 5)
     (tmp_path / "axis" / "axis_1_0_08.txt").unlink()
     assert_fails(run_inline(capsys, "axis", tmp_path / "axis", "--f-ghz", F_GHZ))
+
+
+def test_axis_refuses_unsettled_state(tmp_path, capsys):
+    write_axis(tmp_path / "axis", 5)
+    write_state(tmp_path / "axis" / "axis_1_0_08.txt", 91.0, amplitude=0.16, seed=8, offset=decaying(0.3))
+    result = run_inline(capsys, "axis", tmp_path / "axis", "--f-ghz", F_GHZ)
+    assert_fails(result)
+    assert "axis_1_0_08.txt: not settled" in result.stderr

@@ -10,7 +10,7 @@ kit = "sky130"
 no_liberty = "the channel's rows judge transistor benches, not Liberty timing"
 
 [library]
-cells = ["bias", "lo_buffer", "polyphase", "iq_limiter", "interpolator", "dac_array", "dac_steer", "cml_driver"]
+cells = ["bias", "band_decode", "lo_buffer", "polyphase", "iq_limiter", "interpolator", "dac_array", "dac_steer", "cml_driver"]
 schematic = "spice/{cell}.spice"
 
 [[cell]]
@@ -68,7 +68,7 @@ post = "python3 scripts/iq_phase.py sweep $SIGNOFF_DIR --f-ghz $SIGNOFF_F_LO_GHZ
 [[bench]]
 name = "settle"
 deck = "benches/settle.sp"
-post = "python3 scripts/iq_phase.py settle $SIGNOFF_DIR/settle.txt --f-ghz $SIGNOFF_F_LO_GHZ --codes 0,16,9,7,31,9"
+post = "python3 scripts/iq_phase.py settle $SIGNOFF_DIR/settle.txt --f-ghz $SIGNOFF_F_LO_GHZ --codes 0,16,9,7,31,9,2,3"
 
 [[bench]]
 name = "input_chain"
