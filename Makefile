@@ -36,9 +36,9 @@ build/settle_sequence.vvp: tb/settle_sequence.sv rtl/phase_update.sv
 	mkdir -p build
 	iverilog -g2012 -s settle_sequence -o $@ tb/settle_sequence.sv rtl/phase_update.sv
 
-# 32-state phase table at the typical corner, both bands
+# 32-state phase table at the typical corner, every band
 sweep: build
-	signoff sim signoff/phase_rotator.toml sweep --corner tt --at f_lo_ghz=1.3,2.6 --samples 0
+	signoff sim signoff/phase_rotator.toml sweep --corner tt --at f_lo_ghz=0.65,1.3,2.6 --samples 0
 	@for table in $$(find $(SWEEP_DIR) -name phase_table.csv | sort); do \
 		echo "== $$table"; column -s, -t < $$table; done
 
@@ -79,7 +79,7 @@ crossed: build
 		--out build/crossed_blocks > build/crossed_blocks.log
 	signoff sim tests/cases/crossed_corners.toml input_chain --at f_lo_ghz=1.3,2.6 -j $(JOBS) \
 		--out build/crossed_chain > build/crossed_chain.log
-	$(call sweep_table,crossed,tests/cases/crossed_corners.toml,--at f_lo_ghz=1.3$(comma)2.6)
+	$(call sweep_table,crossed,tests/cases/crossed_corners.toml,--at f_lo_ghz=0.65$(comma)1.3$(comma)2.6)
 
 # Update register bench and reset test in Icarus
 logic:

@@ -81,7 +81,10 @@ asteer [strobe_d si0_r si1_r si2_r si3_r si4_r si5_r si6_r si7_r si8_r si9_r
 + sq4 sq5 sq6 sq7 sq8 sq9 sq10 sq11] steer_dac
 .model steer_dac dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 
-.tran {t_lo/32} 256n 0 {t_lo/32}
+* 24 ps steps in the low and high bands (a 32nd and a 16th of a period), and
+* a 32nd of a period in the third band
+.param settle_step = {f_lo_ghz > 2 ? t_lo/16 : t_lo/32}
+.tran {settle_step} 256n 0 {settle_step}
 
 .control
 set num_threads=1

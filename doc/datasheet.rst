@@ -3,8 +3,8 @@ flux-steer phase rotator channel
 
 flux-steer turns a bench LO into a phase-shifted differential LO for one
 element's upconversion mixer. A 5-bit code sets the output phase in 32 steps
-of 11.25 deg, in a low band (1.1 to 1.5 GHz) and a high band (2.2 to
-3.0 GHz). Four channels, one per element of a four-element microwave-imaging
+of 11.25 deg, in a low band (1.1 to 1.5 GHz), a high band (2.2 to 3.0 GHz)
+and a third band an octave below the low band (0.55 to 0.75 GHz). Four channels, one per element of a four-element microwave-imaging
 transmitter, share the update register `phase_update`, which applies new
 codes to all of them on one strobe edge. The circuit is on SKY130, hand-written
 SPICE one block a file, with a SystemVerilog register and a real-number
@@ -22,7 +22,8 @@ and limits it into the mixer's LO port.
     lo_p/lo_n -> lo_buffer -> polyphase -(I,Q)-> iq_limiter x2 -> interpolator -> cml_driver -> out_p/out_n
                               (3 RC stages,      (one per axis)    (two quads,     (2 poles, gain,  (150 fF
                                band bank)                           dump pairs)     limiter)          per side)
-                                 ^ band                            ^ tails ^ dumps   ^ band
+                                 ^ band select                     ^ tails ^ dumps   ^ band select
+    band, band_lf -> band_decode (static gates) -> sel_low, sel_lf
     iref -> bias -> every block                      dac_array x2 -> dac_steer x2 <- si[11:0], sq[11:0]
     clk, rst_n, wr_*, strobe -> phase_update (four elements) -> steer_i, steer_q
 
@@ -55,12 +56,34 @@ Channel (`phase_rotator`, `spice/phase_rotator.spice`):
    * - iref
      - in
      - 100 uA reference current into the chip
-   * - band
+   * - band, band_lf
      - in
-     - 0 selects 1.1 to 1.5 GHz, vdd selects 2.2 to 3.0 GHz
+     - band selects 2.2 to 3.0 GHz at vdd. At 0 it selects 1.1 to 1.5 GHz
+       with band_lf at 0, and 0.55 to 0.75 GHz with band_lf at vdd
    * - si0 to si11, sq0 to sq11
      - in
      - steering bits of the I and Q DACs, rail to rail, from `phase_update`
+
+The band pins are decoded by static gates in `band_decode`, so every band
+switch's gate sits at a rail. Each band switches capacitance onto the
+filter's and the driver's poles, and in the third band onto the limiter
+loads too, so each pole moves down an octave from the band above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - band_lf, band
+     - Band (GHz)
+     - Switched in
+   * - 0, 0
+     - 1.1 to 1.5
+     - low-band twins of the filter and both driver poles
+   * - either, 1
+     - 2.2 to 3.0
+     - none
+   * - 1, 0
+     - 0.55 to 0.75
+     - low-band and third-band twins, limiter load capacitors
 
 Steering bit 3g + d of an axis steers DAC group g (weights 1, 2, 4 and 8)
 to destination d: 0 is the positive tail, 1 the negative tail and 2 the
@@ -125,7 +148,8 @@ Operating conditions
    * - LO input
      - 0 dBm available from 100 ohm differential
    * - Bands
-     - 1.1 to 1.5 GHz (band = 0), 2.2 to 3.0 GHz (band = 1)
+     - 1.1 to 1.5 GHz (band = 0, band_lf = 0), 2.2 to 3.0 GHz (band = 1),
+       0.55 to 0.75 GHz (band = 0, band_lf = 1)
    * - Load
      - 150 fF a side
    * - Reference current

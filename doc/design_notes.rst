@@ -125,8 +125,8 @@ Sweep states measured before they settled
    the output phase still moved 0.66 deg from one period to the next. The
    LO is now a cosine under a raised-cosine ramp of two whole periods, whose
    first-order tail is zero for every time constant, and each state
-   measures its two periods 2.0 ns after the ramp (2.5 ns in the third
-   band). The extra time covers the channel's own settling after the LO
+   measures its two periods 2.0 ns after the ramp in the low band, 1.8 ns
+   in the high band and 2.5 ns in the third band. The extra time covers the channel's own settling after the LO
    comes up, a damped swing of the driver's offset and the tails'
    operating point of about 1.5 ns at ss_hot. ``iq_phase.py`` now refuses
    a state whose phase or mean moves between its two periods by more than
@@ -134,6 +134,32 @@ Sweep states measured before they settled
    for a residual that decays in 2 ns or less. Runs of
    the sweep deck at ss_hot with 10 ns after the ramp gave the same RMS
    phase error within 0.01 deg in the low and third bands.
+
+Decisions taken on unsettled figures
+   Every sweep, axis and input-chain figure before the settled start carried
+   the start-up error above, largest at ss_hot and ss_cold in the low band
+   (2.13 against 1.20 deg RMS at ss_hot, 1.3 GHz, in the CI runs before and
+   after). These decisions rest on such figures:
+
+   - The LO buffer's degeneration was chosen on input-chain I/Q errors of
+     1.1 to 3.3 deg, measured after 1.5 ns while the DC block's tail reached
+     I alone. Part of that error was the tail. The degeneration stays, since
+     it costs only 14% of swing, but the comparison was not run again.
+   - The third driver pole was dropped for the swing it cost at ss_hot
+     (401 mVpp at 1.5 GHz). Swing is a level that the start-up error hardly
+     moves, so the decision holds, but its gain at ff_cold (2.4 to 1.3 deg
+     of switching phase at 1.1 GHz) was measured on unsettled states and was
+     not run again.
+   - The faster limiter and the wider quads were judged on phase changes of
+     0.14 to 0.45 deg at ss_hot, 3.0 GHz, smaller than the start-up error
+     there. The limiter stays out for its 0.55 mA. The quads' comparison was
+     not run again.
+   - The excursion attempts, the unit-node probe and the settle figures come
+     from the settle bench, whose first update lands 45 ns after the LO
+     starts, and still hold.
+   - The stretch rows were missed at ss_hot in both bands and at ss_cold,
+     1.3 GHz. Settled, the stretch is met at every corner in the low band
+     and missed at ss_hot, 2.6 GHz (README).
 
 Sweep at 32 steps a period
    The longer start-up took every sweep state from about 260 to 420 steps at
@@ -146,7 +172,13 @@ Sweep at 32 steps a period
    state's phase moved by the same 0.38 to 0.45 deg, which the RMS figure
    removes with the mean. Each state also sets the steering sources with
    ``alter`` rather than re-parsing the circuit, which gives the same
-   waveforms to the last digit and saves about 5%.
+   waveforms to the last digit and saves about 5%, and every channel bench
+   solves with KLU, which gives the same states to ten digits and saves
+   12%. The settle deck steps 24 ps in the high band too, a 16th of a
+   period. Against a 32nd at 2.6 GHz the settling times moved by at most
+   0.024 ns, the unit nodes by 0.1 mV and the excursions by up to 1.1 deg
+   (tt, ss_hot and ff_cold). The longest excursion, at ss_hot, read 14.16
+   against 14.02 deg.
 
 Corners and the drawn core
 --------------------------

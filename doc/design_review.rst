@@ -335,3 +335,115 @@ load, and each bit's rising and falling arrival.
        settle bench holds code 0 in d_cosim until the second edge, and the
        reset test samples from the second edge of reset.
      - logic_reset
+
+Review of the specified channel, and of the third band
+------------------------------------------------------
+
+The channel as it first met every row of the specification was run from a
+clean clone, its drawn blocks were read from their scripts and GDS, and its
+sweep states were read period by period. The revised plan (a settled sweep,
+a third band at 0.55 to 0.75 GHz, the I/Q path drawn) was then read by one
+reviewer who had only the specification and the plan. Rows 30 to 34 come
+from the first reading and rows 35 to 39 from the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 40 30 27
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Covered by
+   * - 30
+     - serious
+     - The sweep's states were measured before they settled. The generator
+       DC block's tail reached I and not Q, the output mean moved 60 mV
+       between the two measured periods at ss_cold, 1.3 GHz, and 10 ns of
+       start-up took ss_hot, 1.3 GHz from 2.13 to 0.96 deg.
+     - The LO is a cosine under a two-period raised-cosine ramp, which
+       leaves no first-order tail on any slow node, and each state measures
+       1.8 to 2.5 ns after the ramp. The phase script refuses a state whose
+       phase or mean moves between its two periods by more than would keep
+       the figure within 0.1 deg of steady state. A start at the phase that
+       leaves the DC block no tail was tried first and still left a tail on
+       the band twins' switch nodes (design notes).
+     - script tests (settled wave, decaying offset, unequal periods in both
+       orders, each bound passed at 0.9 and missed at 1.1 of itself); the
+       check runs on every sweep and axis state of every run; sweeps with
+       10 ns after the ramp at ss_hot in each band (README)
+   * - 31
+     - moderate
+     - The interpolator's outer strips went to the outputs, 45.6 um2 of
+       drain on each against the schematic's 27.8.
+     - The second and fourth strips of each half device go to the outputs:
+       31.7 um2 an output (Magic counts the shared strips 0.33 um wide where
+       the schematic takes 0.29) and 46.2 to 46.4 fF of wiring, from 53.3
+       to 53.6.
+     - interpolator lvs and quadrature_error; every whole-channel bench
+   * - 32
+     - minor
+     - Group 1 of the DAC array sits 5 um off its centroid, while the
+       documents said every group shares it.
+     - The README and the datasheet now say that groups 2, 4 and 8 and both
+       keep-alive pairs share the array's centre, and that group 1 sits half
+       a row pitch (5.0 um) above it with the core dummy as far below.
+     - reading
+   * - 33
+     - minor
+     - The keep-alive verticals carried 43.3 fF (k_p) and 38.5 fF (k_n), and
+       k_p coupled 7 fF to b0 and b1.
+     - Each keep-alive net has one short vertical over the centre column
+       with the same neighbours: 14.43 and 14.41 fF, and at most 0.87 fF to
+       b0 or b1.
+     - dac_array pex (parasitics rc) and weight_error
+   * - 34
+     - moderate
+     - CI took 176 CPU-minutes, which a 2-core machine would need about
+       90 minutes of its 120 for, before the third band and more drawn
+       blocks.
+     - CI is held under 180 CPU-minutes and 30 minutes on 8 cores, and both
+       are recorded in the README. The settling fault sits on a one-run row
+       (settling_tt, tt, 1.3 GHz) instead of eight runs.
+     - README (CI time of the clean-clone run)
+   * - 35
+     - serious
+     - A binary DAC passes through any value between its old and new code
+       while its groups cross, so moving one axis at a time cannot bound the
+       excursion (2 to 3 can pass Q anywhere from 0 to 14).
+     - Withdrawn from this step. The settle sequence gains the major carry
+       2 to 3, and the excursion row stays in signoff/pending until the DAC
+       is segmented.
+     - settle glitch_deg (settle_glitch)
+   * - 36
+     - serious
+     - The CPU budget left out the third band's devices in every
+       whole-channel run (about 12%), which took it over 180.
+     - The state's time was measured with the third band in place, and the
+       longer settled start was paid for by stepping the sweep at a 32nd of
+       a period (design notes). CI runs the third band's sweep at every
+       corner and its settling at tt and ss_hot. Its mismatch run and model
+       are `make third-band`, and its settling at ss_cold and ff_cold is in
+       `make bands`.
+     - README (CPU time of the clean-clone run)
+   * - 37
+     - serious
+     - At 0.65 GHz the DC block's tail is 12% of the LO, and 1.6 ns is 3.6
+       time constants of the third band's driver poles at ss_hot.
+     - As row 30, with 2.5 ns after the ramp in the third band, five time
+       constants of the driver poles there.
+     - the settled check on every third-band state
+   * - 38
+     - moderate
+     - A filter mirrored about both axes cannot give I and Q the same links,
+       because each capacitor goes to the arm 90 deg behind it.
+     - For the drawn filter in the next step: arms in rotational order with
+       links of equal length, mirrored only p to n.
+     - not built yet (the filter is schematic)
+   * - 39
+     - moderate
+     - The limiter loads were not band-switched, so at 0.55 GHz the quads'
+       third and fifth harmonics would rise to about 25% and 10%.
+     - In the third band 120 fF joins each limiter output, which halves the
+       load pole, and both driver poles double their low-band capacitance.
+     - switch_phase_rms_lf at every corner; `make bands` at 0.55 GHz

@@ -17,7 +17,8 @@ import iq_phase  # noqa: E402
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": "tab:green"}
 BANDS = ((1.3, "1.3 GHz"), (2.6, "2.6 GHz"))
-SETTLE_CODES = (0, 16, 9, 7, 31, 9)
+ALL_BANDS = ((0.65, "0.65 GHz"), *BANDS)
+SETTLE_CODES = (0, 16, 9, 7, 31, 9, 2, 3)
 RUN_FOLDER = re.compile(r"^(\w+?)_f_lo_ghz_([0-9.]+)$")
 
 
@@ -39,9 +40,9 @@ def save(fig, path, run):
 
 
 def states_plot(run_dir, out, run):
-    """Phase error and amplitude over the 32 states, every corner, both bands."""
-    fig, axes = figure(7.2, 4.8, nrows=2, ncols=2, sharex=True)
-    for column, (frequency, label) in enumerate(BANDS):
+    """Phase error and amplitude over the 32 states, every corner, every band."""
+    fig, axes = figure(9.6, 4.8, nrows=2, ncols=3, sharex=True)
+    for column, (frequency, label) in enumerate(ALL_BANDS):
         for corner in CORNERS:
             data = table(run_dir / "spec/sweep" / f"{corner}_f_lo_ghz_{frequency}" / "phase_table.csv")
             level = 20 * np.log10(data["amplitude_mv"])
@@ -58,7 +59,7 @@ def states_plot(run_dir, out, run):
 
 
 def bands_plot(bands_dir, out, run):
-    """RMS phase error and switching phase error across both bands."""
+    """RMS phase error and switching phase error across the three bands."""
     points = {}
     for folder in sorted((bands_dir / "spec/sweep").iterdir()):
         match = RUN_FOLDER.match(folder.name)
@@ -71,8 +72,8 @@ def bands_plot(bands_dir, out, run):
     if set(points) != set(CORNERS):
         raise FileNotFoundError(f"{bands_dir}: corners {sorted(set(CORNERS) - set(points))} are missing")
 
-    fig, axes = figure(7.2, 3.2, ncols=2, sharey=True)
-    for axis, (low, high) in zip(axes, ((1.05, 1.55), (2.15, 3.05))):
+    fig, axes = figure(9.6, 3.2, ncols=3, sharey=True)
+    for axis, (low, high) in zip(axes, ((0.5, 0.8), (1.05, 1.55), (2.15, 3.05))):
         for corner in CORNERS:
             rows = sorted(point for point in points[corner] if low <= point[0] <= high)
             frequency = [row[0] for row in rows]
@@ -122,7 +123,7 @@ def settle_plot(run_dir, out, run, corner="tt", frequency=2.6):
     save(fig, out / "settling.png", run)
 
 
-def array_plot(run_dir, out, run, corner="tt", frequency=2.6):
+def array_plot(run_dir, out, run, corner="tt", frequency=2.6, name="array_pattern.png"):
     """Pattern of the four-element array for a few steering angles, and peak to null."""
     folder = run_dir / "spec/model" / f"{corner}_f_lo_ghz_{frequency}" / "model"
     pattern = table(folder / "array_pattern.csv")
@@ -142,7 +143,7 @@ def array_plot(run_dir, out, run, corner="tt", frequency=2.6):
     for axis in axes:
         axis.grid(alpha=0.3)
     fig.suptitle(f"channel model, {corner}, {frequency} GHz", fontsize=9)
-    save(fig, out / "array_pattern.png", run)
+    save(fig, out / name, run)
 
 
 def agreement_plot(run_dir, out, run):
@@ -168,6 +169,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", type=Path, required=True, help="sign-off output folder, build/signoff/phase_rotator")
     parser.add_argument("--bands", type=Path, required=True, help="output folder of make bands")
+    parser.add_argument("--third-band", type=Path, required=True,
+                        help="output folder of the third band's model runs, build/third_band_model")
     parser.add_argument("--label", required=True, help="the runs that made the data, printed on each plot")
     parser.add_argument("--out", type=Path, default=Path("doc"))
     arguments = parser.parse_args(argv)
@@ -176,6 +179,8 @@ def main(argv=None):
         bands_plot(arguments.bands, arguments.out, arguments.label)
         settle_plot(arguments.run, arguments.out, arguments.label)
         array_plot(arguments.run, arguments.out, arguments.label)
+        array_plot(arguments.third_band, arguments.out, arguments.label, frequency=0.65,
+                   name="array_pattern_third_band.png")
         agreement_plot(arguments.run, arguments.out, arguments.label)
     except (OSError, ValueError, iq_phase.WaveError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)

@@ -30,10 +30,10 @@ xrl_n vdd out_n vss sky130_fd_pr__res_high_po w=1.41 l=1.40
 xcl_p out_p xl_p sky130_fd_pr__cap_mim_m3_1 w=7.56 l=7.56
 * 120 fF, about the node's own capacitance
 xcl_n out_n xl_n sky130_fd_pr__cap_mim_m3_1 w=7.56 l=7.56
-xml_p xl_p sel_lf vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+xml_p xl_p sel_lf vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Narrow, because its junctions load the limiter output in the other bands.
 * About 160 ohm on, against 2 kohm of the cap at 0.65 GHz.
-xml_n xl_n sel_lf vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+xml_n xl_n sel_lf vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrx_p xl_p vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 * 20 kohm, holds the off switch's drain at ground
 xrx_n xl_n vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1

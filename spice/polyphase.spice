@@ -51,24 +51,25 @@ xry1_qn y1_qn vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 xcl1_ip_a s1_ip u1_ip sky130_fd_pr__cap_mim_m3_1 w=16.84 l=16.84
 * 2 x 580 fF in series, pole 0.55 GHz third band
 xcl1_ip_b cm v1_ip sky130_fd_pr__cap_mim_m3_1 w=16.84 l=16.84
-xml1_ip u1_ip sel_lf v1_ip vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-* Half the low twin's width: its junctions load the arm in the high band,
-* and its on resistance is still a tenth of the twin's impedance at 0.65 GHz.
+xml1_ip u1_ip sel_lf v1_ip vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* A quarter of the low twin's width, because its junctions load the arm in
+* the high band. 170 ohm on is a fifth of the twin's impedance at 0.65 GHz,
+* and every arm sees the same, so the quadrature holds.
 xru1_ip u1_ip vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 xrv1_ip v1_ip vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 xcl1_qp_a s1_qp u1_qp sky130_fd_pr__cap_mim_m3_1 w=16.84 l=16.84
 xcl1_qp_b in_p v1_qp sky130_fd_pr__cap_mim_m3_1 w=16.84 l=16.84
-xml1_qp u1_qp sel_lf v1_qp vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xml1_qp u1_qp sel_lf v1_qp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xru1_qp u1_qp vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 xrv1_qp v1_qp vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 xcl1_in_a s1_in u1_in sky130_fd_pr__cap_mim_m3_1 w=16.84 l=16.84
 xcl1_in_b cm v1_in sky130_fd_pr__cap_mim_m3_1 w=16.84 l=16.84
-xml1_in u1_in sel_lf v1_in vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xml1_in u1_in sel_lf v1_in vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xru1_in u1_in vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 xrv1_in v1_in vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 xcl1_qn_a s1_qn u1_qn sky130_fd_pr__cap_mim_m3_1 w=16.84 l=16.84
 xcl1_qn_b in_n v1_qn sky130_fd_pr__cap_mim_m3_1 w=16.84 l=16.84
-xml1_qn u1_qn sel_lf v1_qn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xml1_qn u1_qn sel_lf v1_qn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xru1_qn u1_qn vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 xrv1_qn v1_qn vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 
@@ -113,23 +114,23 @@ xry2_qn y2_qn vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 xcl2_ip_a s2_ip u2_ip sky130_fd_pr__cap_mim_m3_1 w=12.70 l=12.70
 * 2 x 332 fF, pole 0.64 GHz
 xcl2_ip_b s1_qn v2_ip sky130_fd_pr__cap_mim_m3_1 w=12.70 l=12.70
-xml2_ip u2_ip sel_lf v2_ip vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-* half the low twin's width
+xml2_ip u2_ip sel_lf v2_ip vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* a quarter of the low twin's width
 xru2_ip u2_ip vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 xrv2_ip v2_ip vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 xcl2_qp_a s2_qp u2_qp sky130_fd_pr__cap_mim_m3_1 w=12.70 l=12.70
 xcl2_qp_b s1_ip v2_qp sky130_fd_pr__cap_mim_m3_1 w=12.70 l=12.70
-xml2_qp u2_qp sel_lf v2_qp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+xml2_qp u2_qp sel_lf v2_qp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xru2_qp u2_qp vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 xrv2_qp v2_qp vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 xcl2_in_a s2_in u2_in sky130_fd_pr__cap_mim_m3_1 w=12.70 l=12.70
 xcl2_in_b s1_qp v2_in sky130_fd_pr__cap_mim_m3_1 w=12.70 l=12.70
-xml2_in u2_in sel_lf v2_in vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+xml2_in u2_in sel_lf v2_in vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xru2_in u2_in vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 xrv2_in v2_in vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 xcl2_qn_a s2_qn u2_qn sky130_fd_pr__cap_mim_m3_1 w=12.70 l=12.70
 xcl2_qn_b s1_in v2_qn sky130_fd_pr__cap_mim_m3_1 w=12.70 l=12.70
-xml2_qn u2_qn sel_lf v2_qn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+xml2_qn u2_qn sel_lf v2_qn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xru2_qn u2_qn vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 xrv2_qn v2_qn vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 
@@ -174,23 +175,23 @@ xry3_qn y3_qn vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 xcl3_ip_a i_p u3_ip sky130_fd_pr__cap_mim_m3_1 w=10.11 l=10.11
 * 2 x 212 fF, pole 0.75 GHz
 xcl3_ip_b s2_qn v3_ip sky130_fd_pr__cap_mim_m3_1 w=10.11 l=10.11
-xml3_ip u3_ip sel_lf v3_ip vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
-* half the low twin's width
+xml3_ip u3_ip sel_lf v3_ip vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* a quarter of the low twin's width
 xru3_ip u3_ip vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 xrv3_ip v3_ip vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 xcl3_qp_a q_p u3_qp sky130_fd_pr__cap_mim_m3_1 w=10.11 l=10.11
 xcl3_qp_b s2_ip v3_qp sky130_fd_pr__cap_mim_m3_1 w=10.11 l=10.11
-xml3_qp u3_qp sel_lf v3_qp vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
+xml3_qp u3_qp sel_lf v3_qp vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xru3_qp u3_qp vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 xrv3_qp v3_qp vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 xcl3_in_a i_n u3_in sky130_fd_pr__cap_mim_m3_1 w=10.11 l=10.11
 xcl3_in_b s2_qp v3_in sky130_fd_pr__cap_mim_m3_1 w=10.11 l=10.11
-xml3_in u3_in sel_lf v3_in vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
+xml3_in u3_in sel_lf v3_in vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xru3_in u3_in vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 xrv3_in v3_in vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 xcl3_qn_a q_n u3_qn sky130_fd_pr__cap_mim_m3_1 w=10.11 l=10.11
 xcl3_qn_b s2_in v3_qn sky130_fd_pr__cap_mim_m3_1 w=10.11 l=10.11
-xml3_qn u3_qn sel_lf v3_qn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
+xml3_qn u3_qn sel_lf v3_qn vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xru3_qn u3_qn vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 xrv3_qn v3_qn vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 
