@@ -43,26 +43,31 @@ sweep: build
 		echo "== $$table"; column -s, -t < $$table; done
 
 # A sweep run of signoff sim and its table of figures: $(1) output folder,
-# $(2) configuration, $(3) the sim arguments
+# $(2) configuration, $(3) the sim arguments. signoff sim ends non-zero when a
+# row misses at these points, so its status is left to the table, which
+# fails when any run has no figures.
 define sweep_table
-	signoff sim $(2) sweep $(3) -j $(JOBS) --out build/$(1) > build/$(1).log
+	-signoff sim $(2) sweep $(3) -j $(JOBS) --out build/$(1) > build/$(1).log
 	python3 scripts/band_table.py build/$(1)/spec/sweep > build/$(1).md
 	cat build/$(1).md
 endef
 
 # Every corner at the edges and centres of the three bands; the table goes to
-# the README. The third band's settling at the two corners that CI leaves out.
+# the README. The third band's settling at the two corners that CI leaves
+# out, whose figures must be there whatever rows they miss.
 BAND_CORNERS := tt,ss_hot,ss_cold,ff_cold
 BAND_GHZ := 0.55,0.65,0.75,1.1,1.3,1.5,2.2,2.6,3.0
 bands: build
-	signoff sim signoff/phase_rotator.toml settle --corner ss_cold,ff_cold --at f_lo_ghz=0.65 -j $(JOBS) \
+	-signoff sim signoff/phase_rotator.toml settle --corner ss_cold,ff_cold --at f_lo_ghz=0.65 -j $(JOBS) \
 		--out build/bands_settle > build/bands_settle.log
-	grep -h "settle_ns\|glitch_deg\|updates_off_target" build/bands_settle/spec/settle/*/post.log
+	@for corner in ss_cold ff_cold; do echo "== $$corner, 0.65 GHz"; \
+		grep "^settle_ns\|^glitch_deg\|^updates_off_target" build/bands_settle/spec/settle/$${corner}_f_lo_ghz_0.65/post.log \
+		|| exit 1; done
 	$(call sweep_table,bands,signoff/phase_rotator.toml,--corner $(BAND_CORNERS) --at f_lo_ghz=$(BAND_GHZ) --samples 0)
 
 # The third band's mismatch run and model at every corner, which CI leaves out
 third-band: build
-	signoff sim signoff/phase_rotator.toml model --corner $(BAND_CORNERS) --at f_lo_ghz=0.65 -j $(JOBS) \
+	-signoff sim signoff/phase_rotator.toml model --corner $(BAND_CORNERS) --at f_lo_ghz=0.65 -j $(JOBS) \
 		--out build/third_band_model > build/third_band_model.log
 	cat build/third_band_model/spec/table.md
 	$(call sweep_table,third_band_mismatch,signoff/phase_rotator.toml,--corner tt --at f_lo_ghz=0.65 --samples 10)
@@ -89,13 +94,19 @@ script-tests:
 	python3 -m pytest -q tests
 
 # signoff shares its cores among the planted faults, so at one job a core
-# the settle fault's eight runs go in two waves. Twice the cores lets them
-# all start together.
+# their runs queue behind each other. Twice the cores lets them all start
+# together. The configurations run side by side, each into its own log, and
+# the logs are printed in order once every run has ended.
 SIGNOFF_JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
 
 signoff: build
-	@status=0; for config in $(SIGNOFF_CONFIGS); do \
-		signoff run -j $(SIGNOFF_JOBS) $$config || status=1; done; exit $$status
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(SIGNOFF_CONFIGS); do \
+		signoff run -j $(SIGNOFF_JOBS) $$config > build/logs/$$(basename $$config .toml).log 2>&1 & \
+		pids="$$pids $$!"; done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIGNOFF_CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending

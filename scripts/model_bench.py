@@ -47,15 +47,32 @@ def compose(bench, name, header, netlist, frequency_ghz, directory):
     return folder
 
 
-def simulate(folder, name):
-    log = folder / f"{name}.log"
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
-        raise WaveError(f"{log}: ngspice failed")
-    return text
+def simulate(runs):
+    """Runs each (folder, name) deck in its own ngspice at once, and gives back their logs.
+
+    The three decks share nothing, and running them side by side keeps a
+    model run as short as its sweep, which matters when a planted fault
+    reruns it alone."""
+    started = []
+    for folder, name in runs:
+        log = folder / f"{name}.log"
+        with open(log, "w") as output:
+            started.append((log, subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output,
+                                                   stderr=subprocess.STDOUT)))
+    texts = []
+    try:
+        for log, process in started:
+            code = process.wait()
+            text = log.read_text(errors="replace")
+            if code != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
+                raise WaveError(f"{log}: ngspice failed")
+            texts.append(text)
+    finally:
+        for _, process in started:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+    return texts
 
 
 def printed(text, name):
@@ -209,25 +226,26 @@ def main(argv=None):
     frequency_ghz = f"{frequency / 1e9:g}"
 
     try:
+        chain_folder = compose(ROOT / "benches/input_chain.sp", "input_chain", header, netlist, frequency_ghz,
+                               directory)
+        axis_folder = compose(ROOT / "benches/axis.sp", "axis", header, netlist, frequency_ghz, directory)
+        sweep_folder = compose(ROOT / "benches/sweep.sp", "sweep", header, netlist, frequency_ghz, directory)
+        text, _, _ = simulate([(chain_folder, "input_chain"), (axis_folder, "axis"), (sweep_folder, "sweep")])
+
         # input chain: the I/Q imbalance at the interpolator gates
-        folder = compose(ROOT / "benches/input_chain.sp", "input_chain", header, netlist, frequency_ghz, directory)
-        text = simulate(folder, "input_chain")
         gates = chain_gates(text)
         ratio = gates[1] / gates[0]
         chain = (20.0 * math.log10(abs(ratio)), math.degrees(np.angle(ratio)) - 90.0)
 
         # axis weights at f, 3f and 5f, the driver's pole and limiter
-        folder = compose(ROOT / "benches/axis.sp", "axis", header, netlist, frequency_ghz, directory)
-        simulate(folder, "axis")
-        zero_k, weights, poles, fit = axis_parameters(folder, frequency, gates)
+        zero_k, weights, poles, fit = axis_parameters(axis_folder, frequency, gates)
         parameters = directory / "model_params.txt"
         pole = pole_ghz(poles, frequency)
         write_parameters(parameters, frequency, chain, zero_k, weights, pole, limiter_fit(fit, pole, frequency))
 
         # transistors: the whole-channel sweep
-        folder = compose(ROOT / "benches/sweep.sp", "sweep", header, netlist, frequency_ghz, directory)
-        simulate(folder, "sweep")
-        states = [iq_phase.measure_state(folder / f"state_{code:02d}.txt", frequency) for code in range(iq_phase.STATES)]
+        states = [iq_phase.measure_state(sweep_folder / f"state_{code:02d}.txt", frequency)
+                  for code in range(iq_phase.STATES)]
         transistors, residual, switch_residual = iq_phase.sweep_figures(states)
 
         model, table = run_model(directory, parameters)
