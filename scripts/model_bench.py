@@ -87,11 +87,12 @@ def printed(text, name):
 
 # phasors of the axis runs, each against the LO
 
-def axis_phasors(path, frequency):
+def axis_phasors(path, frequency, settled=True):
     wave = iq_phase.read_wave(path, AXIS_COLUMNS)
     time = wave["time"]
     start, stop = iq_phase.last_periods(path, time, frequency)
-    iq_phase.check_settled(path, time, wave["lo"], wave["out"], frequency, start, stop)
+    if settled:
+        iq_phase.check_settled(path, time, wave["lo"], wave["out"], frequency, start, stop)
     lo = iq_phase.phasor(time, wave["lo"], frequency, start, stop)
     turn = lo / abs(lo)
 
@@ -128,7 +129,10 @@ def axis_parameters(folder, frequency, gates):
 
     The weights keep the axis's own pull on its gate, which moves with the tail
     current, and the model puts the input chain's I/Q imbalance back."""
-    zero = axis_phasors(folder / "axis_0_0_00.txt", frequency)
+    # With every group dumped the output carries almost no fundamental (tens
+    # of microvolts), so its phase has nothing to settle to; the runs with a
+    # weight are checked.
+    zero = axis_phasors(folder / "axis_0_0_00.txt", frequency, settled=False)
     zero_k = [zero["mid"][index] / turned(gates[0], order) for index, order in enumerate(ORDERS)]
     weights, poles, fit = [], [], []
     for axis in (0, 1):
