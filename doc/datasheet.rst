@@ -165,12 +165,22 @@ Results
 -------
 
 Every figure below comes from one run, `.ci/run` in a clean clone of commit
-e737705 (21 min 22 s on 8 cores), unless its table names another. The whole
-channel runs with every analog block as transistors. The interpolator and
-both DAC unit arrays are their extracted layouts (capacitance only), and the
-other blocks are schematics with estimated route loads, which signoff prints
-as "on the schematic". Model figures come from the real-number model fed by
-block benches of the same corner and band, in the same run.
+4760ba4 (28 min 43 s on 8 cores), unless its table names another. The
+whole channel runs with every analog block as transistors. The interpolator
+and both DAC unit arrays are their extracted layouts (capacitance only), and
+the other blocks are schematics with estimated route loads, which signoff
+prints as "on the schematic". Model figures come from the real-number model
+fed by block benches of the same corner and band, in the same run.
+
+Each phase state is its own transient from its own operating point. The LO
+comes up as a cosine under a raised-cosine ramp of two whole periods, and
+two periods are measured 2.0 ns after the ramp in the low band, 1.8 ns in
+the high band and 3.5 ns in the third band, at 32 steps a period. A state
+whose output phase or mean moves between the two periods by more than would
+keep its phase within 0.1 deg of steady state is refused. At ss_hot the
+sweep with 10 ns after the ramp gave the same RMS phase errors within
+0.005 deg, and the same phase of sign(out) within 0.006 deg, in all three
+bands.
 
 .. list-table:: Transistors, every corner (extracted core, schematic elsewhere)
    :header-rows: 1
@@ -198,85 +208,140 @@ block benches of the same corner and band, in the same run.
      - 32
    * - RMS phase error, I/Q correlation (deg)
      - 3.5
-     - 1.32
-     - 1.42
-     - 2.13
-     - 2.26
-     - 1.81
-     - 1.36
-     - 0.84
-     - 0.72
+     - 0.87
+     - 1.76
+     - 1.20
+     - 2.54
+     - 0.91
+     - 1.49
+     - 0.68
+     - 1.10
    * - RMS phase error of sign(out) (deg)
      - 3.5 (project)
-     - 1.42
-     - 1.57
-     - 2.69
-     - 2.65
-     - 2.17
-     - 1.70
-     - 1.31
-     - 0.90
+     - 1.28
+     - 1.88
+     - 1.61
+     - 2.61
+     - 1.34
+     - 1.61
+     - 1.25
+     - 1.21
    * - RMS amplitude variation (dB)
      - 0.8
-     - 0.12
-     - 0.08
-     - 0.21
-     - 0.18
+     - 0.11
+     - 0.10
+     - 0.17
+     - 0.19
      - 0.11
      - 0.08
      - 0.09
-     - 0.06
+     - 0.07
    * - Smallest swing (mVpp)
      - 400 at ss
-     - 857
-     - 811
-     - 783
-     - 723
-     - 862
-     - 823
-     - 810
-     - 769
+     - 837
+     - 780
+     - 728
+     - 637
+     - 841
+     - 797
+     - 803
+     - 757
    * - Settling to 2 deg (ns)
      - 20
-     - 2.22
-     - 1.86
-     - 3.37
-     - 3.11
-     - 2.46
-     - 2.12
+     - 2.36
+     - 1.83
+     - 3.33
+     - 3.16
+     - 2.51
+     - 2.15
      - 1.74
-     - 1.26
+     - 1.28
    * - Largest excursion outside the update arc (deg)
      - 11.25 (project)
-     - **12.51**
-     - 8.06
-     - **15.26**
-     - 4.64
-     - 9.02
-     - 1.64
-     - 9.59
-     - 7.95
+     - 2.37
+     - 5.57
+     - 3.25
+     - **14.16**
+     - 5.58
+     - 10.02
+     - 7.49
+     - 2.49
    * - Lowest DAC unit node in updates (mV)
      - 170 (project)
-     - 613
-     - 615
-     - 367
-     - 370
-     - 374
-     - 376
-     - 870
-     - 870
+     - 619
+     - 619
+     - 372
+     - 373
+     - 380
+     - 380
+     - 875
+     - 875
 
 The swing at tt and ff_cold is from the same run's sweep, where no row
-holds it. The supply current of the largest state is 11.75 mA at tt and
+holds it. The supply current of the largest state is 11.74 mA at tt and
 2.6 GHz (limit 13 mA). The worst adjacent step, as mean plus 3 sigma of the
-10-sample mismatch run at tt, is 2.40 deg at 1.3 GHz and 2.46 deg at 2.6 GHz
-(limit 6). The stretch limit of 2 deg is missed at ss_hot for both phase
-figures and at ss_cold, 1.3 GHz, for the phase of sign(out).
-
-The excursion is missed at tt and ss_hot, 1.3 GHz, since the settle bench
-takes each steering bit's routed arrival (see Settling). It stands in
+10-sample mismatch run at tt, is 1.94 deg at 1.3 GHz and 2.49 deg at 2.6 GHz
+(limit 6). Both stretch limits of 2 deg are missed at ss_hot, 2.6 GHz alone.
+The excursion is missed at ss_hot, 2.6 GHz (see Settling), and stands in
 signoff/pending.
+
+Third band
+~~~~~~~~~~
+
+The third band's project rows hold the specification's limits at 0.65 GHz,
+in the same run except where marked.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - States within half a step
+     - 32
+     - 32
+     - 32
+     - 32
+     - 32
+   * - RMS phase error, I/Q correlation (deg)
+     - 3.5
+     - 0.86
+     - 1.08
+     - 0.86
+     - 0.99
+   * - RMS phase error of sign(out) (deg)
+     - 3.5
+     - 1.51
+     - 1.64
+     - 1.47
+     - 1.74
+   * - RMS amplitude variation (dB)
+     - 0.8
+     - 0.10
+     - 0.15
+     - 0.11
+     - 0.10
+   * - Smallest swing (mVpp)
+     - 400 at ss
+     - 874
+     - 771
+     - 873
+     - 822
+   * - Settling to 2 deg (ns)
+     - 20
+     - 3.28
+     - 4.53
+     - 3.76 (make bands)
+     - 2.89 (make bands)
+
+The third band's mismatch run and model are `make third-band` (commit
+c10142b). At 0.65 GHz and tt the worst adjacent step is 1.59 deg as mean
+plus 3 sigma of ten samples, and the model agrees with the transistors
+within 0.54 deg at every corner (worst at ff_cold) with a worst peak to null
+of 37.6 dB (ss_hot).
 
 .. figure:: states.png
 
@@ -285,7 +350,8 @@ signoff/pending.
 Mismatch
 ~~~~~~~~
 
-Ten fixed-seed mismatch samples at tt, same run:
+Ten fixed-seed mismatch samples at tt, same run (the third band's from
+`make third-band` on commit c10142b):
 
 .. list-table::
    :header-rows: 1
@@ -294,28 +360,41 @@ Ten fixed-seed mismatch samples at tt, same run:
      - RMS phase error, I/Q correlation (deg)
      - RMS phase error of sign(out) (deg)
      - Smallest swing (mVpp)
+     - Worst adjacent step, mean plus 3 sigma (deg)
    * - 1.3 GHz
-     - 1.13 to 1.70
-     - 1.32 to 1.65
-     - 765
+     - 0.81 to 0.98
+     - 1.14 to 1.30
+     - 735
+     - 1.94
    * - 2.6 GHz
-     - 1.33 to 1.80
-     - 1.45 to 1.89
-     - 719
+     - 1.65 to 1.86
+     - 1.73 to 1.93
+     - 652
+     - 2.49
+   * - 0.65 GHz
+     - 0.80 to 0.98
+     - 1.38 to 1.50
+     - 782
+     - 1.59
 
 Whole band
 ~~~~~~~~~~
 
 `make bands` sweeps all 32 states at every corner at both edges and the
-centre of each band. It ran once outside CI, on the working tree between
-commits d8c8c80 and f4a7a24. The circuits, layouts and sweep deck are the
-same in both commits and in the run above. Every row of the
-specification holds at every point.
+centre of each of the three bands, outside CI. Its low- and high-band points
+ran on commit 0d947b6, whose circuits and decks are those of commit
+4760ba4 below 0.9 GHz and above. Its third-band points ran again on commit
+c10142b, which gave the third band 3.5 ns after the LO ramp, because with
+2.5 ns three of them were refused as unsettled. Every row of the
+specification, and every third-band row, holds at every point.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - 0.55 GHz
+     - 0.65 GHz
+     - 0.75 GHz
      - 1.1 GHz
      - 1.3 GHz
      - 1.5 GHz
@@ -323,59 +402,83 @@ specification holds at every point.
      - 2.6 GHz
      - 3.0 GHz
    * - tt
-     - 1.13 / 1.56
-     - 1.32 / 1.42
-     - 1.32 / 2.15
-     - 0.84 / 0.98
-     - 1.42 / 1.57
-     - 1.93 / 2.13
+     - 0.95 / 1.57
+     - 0.86 / 1.51
+     - 0.87 / 1.50
+     - 0.76 / 1.22
+     - 0.87 / 1.28
+     - 1.03 / 1.42
+     - 1.17 / 1.30
+     - 1.76 / 1.88
+     - 2.25 / 2.38
    * - ss_hot
-     - 1.61 / 2.26
-     - 2.13 / 2.69
-     - 2.24 / 1.97
-     - 1.74 / 2.11
-     - 2.26 / 2.65
-     - 2.85 / 2.61
+     - 0.97 / 1.58
+     - 1.08 / 1.64
+     - 1.30 / 1.72
+     - 1.02 / 1.45
+     - 1.20 / 1.61
+     - 1.41 / 1.72
+     - 2.00 / 2.13
+     - 2.54 / 2.61
+     - 3.03 / 3.06
    * - ss_cold
-     - 1.28 / 1.82
-     - 1.81 / 2.17
-     - 1.60 / 1.88
-     - 0.89 / 1.08
-     - 1.36 / 1.70
-     - 1.73 / 1.82
+     - 1.05 / 1.54
+     - 0.86 / 1.47
+     - 0.78 / 1.47
+     - 0.89 / 1.27
+     - 0.91 / 1.34
+     - 0.98 / 1.42
+     - 1.04 / 1.17
+     - 1.49 / 1.61
+     - 1.91 / 1.98
    * - ff_cold
-     - 1.27 / 1.83
-     - 0.84 / 1.31
-     - 0.64 / 1.14
-     - 0.49 / 0.73
-     - 0.72 / 0.90
-     - 1.28 / 1.44
+     - 1.36 / 2.16
+     - 0.99 / 1.74
+     - 0.82 / 1.56
+     - 0.93 / 1.56
+     - 0.68 / 1.25
+     - 0.75 / 1.20
+     - 0.48 / 0.65
+     - 1.10 / 1.21
+     - 1.67 / 1.78
 
 Each cell is the RMS phase error by I/Q correlation and of sign(out), in
-degrees. The smallest swing is 549 mVpp (ss_hot, 3.0 GHz) and the supply
-current of the largest state 10.67 to 12.33 mA over the table.
+degrees. The weakest point is the high band's top edge at ss_hot (3.03 and
+3.06 deg, 463 mVpp), where the quads see 186 mV of gate drive. In the
+third band the weakest is the phase of sign(out) at 0.55 GHz and ff_cold
+(2.16 deg), and the smallest swing 637 mVpp (ss_hot, 0.75 GHz). The supply
+current of the largest state is 10.66 to 12.30 mA over the table.
+
+The same target runs the settle bench in the third band at the two corners
+that CI leaves out: 3.76 ns at ss_cold and 2.89 ns at ff_cold. At ff_cold
+the 31 to 9 update leaves its arc by 11.9 deg, over the project's 11.25,
+which no row holds in the third band.
 
 .. figure:: bands.png
 
-   RMS phase error over each band (solid: output, dashed: sign of output).
+   RMS phase error over the three bands (solid: output, dashed: sign of
+   output).
 
 Settling
 ~~~~~~~~
 
-The settle bench steps element 0 through codes 0, 16, 9, 7, 31 and 9 with
-the register itself in the loop (Icarus through d_cosim), and delays each
-rising and falling edge of its 24 steering bits by that edge's
+The settle bench steps element 0 through codes 0, 16, 9, 7, 31, 9, 2 and 3
+with the register itself in the loop (Icarus through d_cosim), and delays
+each rising and falling edge of its 24 steering bits by that edge's
 clock-to-output arrival in the routed register at the slow corner. The same
 arrivals, spread over 0.21 ns, are used at every analog corner. Every update
-holds within 2 deg of its final phase after at most 3.37 ns (ss_hot,
-1.3 GHz), and every settled phase is within half a step of its code.
+holds within 2 deg of its final phase after at most 3.33 ns in the low and
+high bands (ss_hot, 1.3 GHz) and 4.53 ns in the third band (ss_hot), and
+every settled phase is within half a step of its code.
 
-The 31 to 9 update leaves its arc by up to 15.3 deg. The excursion follows
-the order in which the two axes move: in runs of an earlier register with
-100 ps added to one set of bits it was 1.6 deg with I late and 30.5 deg with
-Q late (ss_hot, 2.6 GHz). The
-design notes record the five attempts so far. The DAC unit nodes never fall
-below 0.367 V during the updates, so no group is ever left without a switch.
+The 31 to 9 update leaves its arc by up to 14.16 deg (ss_hot, 2.6 GHz), and
+by at most 10.02 deg at the other corners and bands. The major carry 2 to 3
+(Q from 6 to 8, every group of Q moving) leaves it by at most 7.20 deg
+(ss_cold, 2.6 GHz). A binary DAC passes through any value between its old
+and new code while its groups cross, so no order of the groups bounds the
+excursion, and the design notes record the five attempts so far. The DAC
+unit nodes never fall below 0.372 V during the updates, so no group is ever
+left without a switch.
 
 .. figure:: settling.png
 
@@ -385,9 +488,9 @@ below 0.367 V during the updates, so no group is ever left without a switch.
 Supply current
 ~~~~~~~~~~~~~~
 
-11.75 mA at tt, 1.8 V and 2.6 GHz in the largest state, and 10.68 to
-12.32 mA over the four corners at 1.3 and 2.6 GHz in the same run. The figure is the bench's whole vdd
-source, reference included.
+11.74 mA at tt, 1.8 V and 2.6 GHz in the largest state, and 10.67 to
+12.29 mA over the four corners in the three bands in the same run. The
+figure is the bench's whole vdd source, reference included.
 
 Channel model
 -------------
@@ -420,61 +523,61 @@ through the update register in Icarus.
      - ff_cold 2.6
    * - Model RMS phase error (deg)
      - 3.5 at tt (project)
-     - 1.02
-     - 1.46
-     - 1.34
-     - 2.14
-     - 1.28
-     - 1.43
-     - 0.51
-     - 0.83
+     - 0.99
+     - 1.71
+     - 1.26
+     - 2.45
+     - 1.12
+     - 1.54
+     - 0.53
+     - 1.11
    * - Agreement with the transistors (deg)
      - 1.0
-     - 0.29
+     - 0.12
      - 0.04
-     - 0.79
-     - 0.12
-     - 0.53
-     - 0.07
-     - 0.33
-     - 0.11
-   * - Agreement, sign(out) (deg)
-     -
-     - 0.18
-     - 0.01
-     - 1.02
-     - 0.28
-     - 0.66
-     - 0.12
-     - 0.41
+     - 0.06
+     - 0.09
      - 0.21
+     - 0.05
+     - 0.15
+     - 0.01
+   * - Agreement, sign(out) (deg)
+     - 
+     - 0.01
+     - 0.02
+     - 0.11
+     - 0.05
+     - 0.14
+     - 0.11
+     - 0.36
+     - 0.19
    * - Largest single-state difference (deg)
-     -
-     - 1.96
+     - 
      - 0.75
-     - 2.57
-     - 1.05
-     - 2.23
-     - 0.91
-     - 1.38
-     - 0.68
+     - 0.47
+     - 0.49
+     - 0.21
+     - 0.66
+     - 0.50
+     - 0.97
+     - 0.60
    * - Array peak to null, worst over steering (dB)
      - reported
-     - 37.2
-     - 38.2
-     - 35.7
-     - 33.3
-     - 36.6
      - 38.5
-     - 40.9
-     - 44.5
+     - 36.8
+     - 37.0
+     - 32.4
+     - 38.1
+     - 37.6
+     - 41.6
+     - 42.3
 
-The model holds the RMS figure within 0.8 deg everywhere, but at 1.3 GHz it
-misses up to 2.6 deg on single states and reads low. A sweep at tt and
-1.3 GHz with the interpolator output and the gain stage's output saved, run
-by hand on the working tree of commit 32f4650, showed the gain stage adding about 1 deg of phase that moves with the code
-(0.95 deg RMS at its input, 1.24 deg at its output), which a pole and a
-memoryless limiter cannot give. The model leaves it out.
+The model holds the RMS figure within 0.21 deg everywhere and every single
+state within 0.97 deg. Before the sweep started settled it missed single
+states at 1.3 GHz by up to 2.6 deg and read low, and a probe showed the
+gain stage adding about 1 deg of phase that moved with the code. With the
+states settled that gap is gone (design notes). In the third band the model
+agrees within 0.54 deg (`make third-band`, commit c10142b).
 
 .. figure:: model_agreement.png
 
@@ -491,6 +594,10 @@ nulls), and its worst over steering angle is printed.
 
    Array factor for five steering angles, and peak to deepest null over
    steering angle (model, tt, 2.6 GHz).
+
+.. figure:: array_pattern_third_band.png
+
+   The same in the third band (model, tt, 0.65 GHz, `make third-band`).
 
 Update register
 ---------------
@@ -546,6 +653,17 @@ dummies and put back into every whole-channel bench as extracted netlists.
 Each has its own configuration with one row on the block alone, and both
 ended SIGNOFF PASS in the same run.
 
+The interpolator's quads are split in halves across two rows, so every
+pair shares one centroid, with the Q half the mirror image of the I half.
+The outputs take the inner diffusion strips of each half device, which
+share a finger on each side, so each output carries 31.7 um2 of drain
+(Magic counts the shared strips 0.33 um wide, the schematic 0.29 um). In
+the DAC array, groups 2, 4 and 8 and both keep-alive pairs share the
+array's centre. Group 1 has a single unit, which sits half a row pitch
+(5.0 um) above the centre with the core's dummy as far below it. The two
+keep-alive nets have matched verticals over the centre column (14.4 fF
+each, and under 0.9 fF to b0 or b1).
+
 .. list-table::
    :header-rows: 1
 
@@ -560,9 +678,9 @@ ended SIGNOFF PASS in the same run.
      - 0.026 deg
      - 1.0 deg
    * - dac_array
-     - 2860.5
+     - 2579.5
      - weight error of each group and keep-alive output
-     - 0.017%
+     - 0.018%
      - 1.0%
 
 .. figure:: interpolator_layout.png
@@ -586,14 +704,14 @@ signoff, and each was caught in the same run.
      - Caught by
      - Figure with the fault
    * - DAC groups 4 and 8 swapped on the I axis
-     - function_tt
+     - function_tt_low (a copy of function_tt at 1.3 GHz)
      - 20 states
    * - The same swap
-     - model_phase_rms (the model)
-     - 8.26 to 8.43 deg
+     - model_phase_rms_low (the model, at 1.3 GHz)
+     - 8.35 deg
    * - Edge-rate cap a hundred times its value
-     - settling
-     - 27.6 to 31.0 ns
+     - settling_tt (a copy of settling at tt, 1.3 GHz)
+     - 27.6 ns
    * - Strobe applied on its level, not its rising edge
      - logic_bench
      - 10750 failures
@@ -607,15 +725,12 @@ Open items
 These stand in signoff/pending:
 
 - The excursion of the 31 to 9 update (project row settle_glitch), up to
-  15.3 deg against 11.25 with the routed arrivals. The second review found
-  that updates of 9 to 15 steps leave their arc under any split of the group
-  currents. The fix it proposes, setting the new bits on the strobe edge and
-  clearing the old ones an edge later with long updates through a midpoint
-  code, changes the architecture and costs settling time, and is not built.
-- The same excursion at the crossed corner ff, 85 C, 1.98 V with high res
-  and cap (12.9 deg at 2.6 GHz, `make crossed`, before the routed arrivals
-  entered the bench).
+  14.16 deg against 11.25 at ss_hot, 2.6 GHz, with the routed arrivals. A
+  binary DAC passes through any value between its old and new code while
+  its groups cross, whatever their order. Segmenting the upper bits into
+  equal units and then sequencing the axes changes the DAC and the register,
+  and is not built.
 
 The plots are made by `scripts/datasheet_plots.py` from the run's own output
-folders and the output of `make bands`, and the layout plots by
-`layout/plot.py` from the built GDS.
+folders and the outputs of `make bands` and `make third-band`, and the
+layout plots by `layout/plot.py` from the built GDS.

@@ -125,15 +125,22 @@ Sweep states measured before they settled
    the output phase still moved 0.66 deg from one period to the next. The
    LO is now a cosine under a raised-cosine ramp of two whole periods, whose
    first-order tail is zero for every time constant, and each state
-   measures its two periods 2.0 ns after the ramp in the low band, 1.8 ns
-   in the high band and 2.5 ns in the third band. The extra time covers the channel's own settling after the LO
-   comes up, a damped swing of the driver's offset and the tails'
-   operating point of about 1.5 ns at ss_hot. ``iq_phase.py`` now refuses
-   a state whose phase or mean moves between its two periods by more than
-   would keep the two-period figure within 0.1 deg of its steady state,
-   for a residual that decays in 2 ns or less. Runs of
-   the sweep deck at ss_hot with 10 ns after the ramp gave the same RMS
-   phase error within 0.01 deg in the low and third bands.
+   measures its two periods 2.0 ns after the ramp in the low band and
+   1.8 ns in the high band. The extra time covers the channel's own
+   settling after the LO comes up, a damped swing of the driver's offset
+   and the tails' operating point of about 1.5 ns at ss_hot. The third band
+   first had 2.5 ns, five time constants of its driver poles at ss_hot,
+   which held at 0.65 GHz but left three band-edge points at ss_cold and
+   ss_hot 2 to 22% over the settling bound (`make bands`). It now has
+   3.5 ns. ``iq_phase.py`` refuses a state whose phase or mean moves
+   between its two periods by more than would keep the two-period figure
+   within 0.1 deg of its steady state, for a residual that decays in 2 ns
+   or less, and the model bench checks its axis runs the same way. The
+   all-dumped axis run is left out, because its output carries about
+   0.04 mV of fundamental and its phase wandered past the bound at ss_hot,
+   0.65 GHz (`make third-band`). Sweeps at ss_hot with 10 ns after the ramp
+   gave the same RMS phase errors within 0.005 deg and the same phase of
+   sign(out) within 0.006 deg at 0.65, 1.3 and 2.6 GHz (README).
 
 Decisions taken on unsettled figures
    Every sweep, axis and input-chain figure before the settled start carried
@@ -293,6 +300,42 @@ Crossed corners
    slower crossover moves every other corner, and the locked corners stay
    under 9 deg.
 
+Third band
+----------
+
+The third band switches a second twin onto each of the filter's six
+capacitor positions, as large as the whole low-band capacitance there, a
+twin onto each driver pole that doubles its low-band capacitance, and
+120 fF onto each limiter output, which halves the limiter's load pole. Every
+pole that shapes the LO then sits an octave below its low-band place, and
+the quads see the low band's edges.
+
+Third-band switches loaded the high band
+   The first cut sized every third-band switch at twice the low-band twin's
+   width, for the same on resistance against twice the capacitance. Off,
+   in the high band, their junctions hang on the filter's arms, the limiter
+   outputs and the driver's poles. At ss_hot and 2.6 GHz the RMS phase
+   error went from 2.18 deg without the third band to 3.16 deg, the
+   smallest swing from 728 to 525 mVpp and the gate drive from 246 to
+   176 mV (exploratory sweeps at 32 steps a period, 1.6 ns after the
+   ramp). Switches of the low twins' width gave 2.81 deg, and of those the
+   filter's matter most: halving them gave 2.63 deg, while leaving out the
+   limiter's capacitors gave 2.71 and the driver's twins changed nothing.
+   The filter can take small switches, because its quadrature holds
+   whatever the twins' series resistance as long as every arm has the same.
+   The filter's third-band switches are now a quarter of the low twin's
+   width (170 ohm on, a fifth of the twin's impedance at 0.65 GHz), the
+   limiter's are 4 um, and the driver's equal the low twins'. That gives
+   2.53 deg and 637 mVpp at ss_hot, 2.6 GHz, and costs the third band
+   0.07 deg of phase error at ss_hot against half-width filter switches.
+   The limiter's capacitors stay, as the plan asks for the third band's
+   harmonics, although no run left them out in the third band.
+
+Band decode
+   The band pins are decoded once, in ``band_decode``, by an inverter and a
+   two-input NOR, and every band switch's gate is driven from a rail. The
+   filter and the driver used to invert ``band`` themselves.
+
 Update register and its routed timing
 -------------------------------------
 
@@ -362,7 +405,7 @@ Weights over each run's own gate drive
    own pull. It made little difference to the figures (0.78 to 0.79 deg of
    agreement at ss_hot, 1.3 GHz).
 
-Gain stage phase at 1.3 GHz (open)
+Gain stage phase at 1.3 GHz
    At 1.3 GHz the model reads low (1.34 against 2.13 deg at ss_hot) and
    misses up to 2.6 deg on single states. A sweep at tt and 1.3 GHz with the
    interpolator output and the gain stage's output saved showed 0.95 deg
@@ -371,3 +414,8 @@ Gain stage phase at 1.3 GHz (open)
    pole and a memoryless limiter cannot give that, and neither could a tanh
    ahead of the pole in a numpy trial (1.01 deg against 1.32). The agreement
    row still holds at every corner, so the model stays as it is.
+
+   With the sweep settled, the model agrees within 0.21 deg RMS and
+   0.97 deg on single states at every corner (clean-clone CI run of
+   bf8b7aa), so most of what the probe showed was the start-up error of
+   the unsettled sweep. The probe was not run again.

@@ -363,7 +363,7 @@ from the first reading and rows 35 to 39 from the second.
        start-up took ss_hot, 1.3 GHz from 2.13 to 0.96 deg.
      - The LO is a cosine under a two-period raised-cosine ramp, which
        leaves no first-order tail on any slow node, and each state measures
-       1.8 to 2.5 ns after the ramp. The phase script refuses a state whose
+       1.8 to 3.5 ns after the ramp. The phase script refuses a state whose
        phase or mean moves between its two periods by more than would keep
        the figure within 0.1 deg of steady state. A start at the phase that
        leaves the DC block no tail was tried first and still left a tail on
@@ -404,8 +404,10 @@ from the first reading and rows 35 to 39 from the second.
        blocks.
      - CI is held under 180 CPU-minutes and 30 minutes on 8 cores, and both
        are recorded in the README. The settling fault sits on a one-run row
-       (settling_tt, tt, 1.3 GHz) instead of eight runs.
-     - README (CI time of the clean-clone run)
+       (settling_tt, tt, 1.3 GHz) instead of eight runs, and the DAC slip's
+       two faults on one-run copies of function_tt and model_phase_rms.
+     - README: 28 min 43 s and 173.5 CPU-minutes for the clean-clone run of
+       4760ba4
    * - 35
      - serious
      - A binary DAC passes through any value between its old and new code
@@ -419,19 +421,21 @@ from the first reading and rows 35 to 39 from the second.
      - serious
      - The CPU budget left out the third band's devices in every
        whole-channel run (about 12%), which took it over 180.
-     - The state's time was measured with the third band in place, and the
-       longer settled start was paid for by stepping the sweep at a 32nd of
-       a period (design notes). CI runs the third band's sweep at every
-       corner and its settling at tt and ss_hot. Its mismatch run and model
-       are `make third-band`, and its settling at ss_cold and ff_cold is in
+     - The state's time was measured with the third band in place (README),
+       and the longer settled start was paid for by stepping the sweep at a
+       32nd of a period, the settle deck at 24 ps in the high band and KLU
+       (design notes). CI runs the third band's sweep at every corner and
+       its settling at tt and ss_hot. Its mismatch run and model are
+       `make third-band`, and its settling at ss_cold and ff_cold is in
        `make bands`.
      - README (CPU time of the clean-clone run)
    * - 37
      - serious
      - At 0.65 GHz the DC block's tail is 12% of the LO, and 1.6 ns is 3.6
        time constants of the third band's driver poles at ss_hot.
-     - As row 30, with 2.5 ns after the ramp in the third band, five time
-       constants of the driver poles there.
+     - As row 30, with 3.5 ns after the ramp in the third band, where
+       2.5 ns, five time constants of the driver poles at ss_hot, still
+       left the band edges unsettled.
      - the settled check on every third-band state
    * - 38
      - moderate
