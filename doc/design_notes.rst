@@ -145,8 +145,8 @@ Sweep states measured before they settled
 Decisions taken on unsettled figures
    Every sweep, axis and input-chain figure before the settled start carried
    the start-up error above, largest at ss_hot and ss_cold in the low band
-   (2.13 against 1.20 deg RMS at ss_hot, 1.3 GHz, in the CI runs before and
-   after). These decisions rest on such figures:
+   (2.13 against 1.20 deg RMS at ss_hot, 1.3 GHz, in the clean-clone runs of
+   e737705 and 4760ba4). These decisions rest on such figures:
 
    - The LO buffer's degeneration was chosen on input-chain I/Q errors of
      1.1 to 3.3 deg, measured after 1.5 ns while the DC block's tail reached
@@ -174,8 +174,9 @@ Sweep at 32 steps a period
    carry over 40 sweep and model runs. The sweep and axis decks now step at
    a 32nd of a period, as the settle deck already did. At ss_hot the
    32-state figures moved by at most 0.01 deg for the I/Q correlation
-   phase, 0.02 deg for the phase of sign(out), 3 mV of swing and 0.15
-   points of harmonic (1.3 and 2.6 GHz, 1.6 ns after the ramp), and each
+   phase, 0.02 deg for the phase of sign(out), 3 mV of swing and 0.16
+   points of harmonic (1.3 and 2.6 GHz, 1.6 ns after the ramp, with the
+   first cut of the third band's switches below), and each
    state's phase moved by the same 0.38 to 0.45 deg, which the RMS figure
    removes with the mean. Each state also sets the steering sources with
    ``alter`` rather than re-parsing the circuit, which gives the same

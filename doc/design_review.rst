@@ -78,8 +78,10 @@ results table of the README, from the run named there.
      - moderate
      - CPU time of a state was not measured and could have made the full run
        76 minutes.
-     - Short transients (1.6 ns plus two periods, 64 steps a period). CPU and
-       CI wall time are recorded in the README.
+     - Short transients: a two-period LO ramp, 1.8 to 3.5 ns of settling and
+       two measured periods at 32 steps a period (rows 30 and 36; the first
+       cut had 1.6 ns and 64 steps). CPU and CI wall time are recorded in
+       the README.
      - CPU time recorded with each landing
    * - 8
      - moderate
