@@ -299,7 +299,9 @@ blocks beside them, and 3.6 min for the channel's four planted faults. A
 2-core machine would need about 90 minutes for it. The run of commit
 bf8b7aa, before the model bench and the configurations ran side by side,
 took 29 min 48 s and 172.5 CPU-minutes, and gave the same figures in the
-low and high bands. `make test` gives signoff twice the cores
+low and high bands. The run of commit ca8209b, which adds only the docs to
+4760ba4, took 26 min 55 s and 172.6 CPU-minutes (10252 s user, 102 s
+system) and gave the same figures to the last digit. `make test` gives signoff twice the cores
 (`SIGNOFF_JOBS`), because signoff shares its cores among the planted faults,
 whose runs otherwise queue behind each other.
 
