@@ -4,17 +4,12 @@
 .param axis_q = 0
 .param negative = 0
 .param magnitude = 15
-.param startup_ns = {f_lo_ghz < 0.9 ? 3.5 : (f_lo_ghz > 2 ? 1.8 : 2.0)}
 .func bit(mask, index) {floor(mask/pow(2, index)) - 2*floor(mask/pow(2, index + 1))}
 
 .include spice/phase_rotator.spice
 .include benches/fixture.inc
 
-* The LO's ramp, then the channel's own settling, then two whole periods at
-* 32 steps a period. After the ramp the driver's offset and the tails take
-* about 1.5 ns to settle at ss_hot (2.0 ns is given in the low band and
-* 1.8 ns in the high band). In the third band the driver poles take 0.5 ns
-* each, and 2.5 ns left the band edges unsettled at ss_hot, so 3.5 ns.
+* the LO's ramp, the channel's settling (fixture), two periods at 32 steps a period
 .csparam t_step = {t_lo/32}
 .csparam t_stop = {startup_ns*1e-9 + t_ramp + 2*t_lo}
 

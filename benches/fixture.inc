@@ -24,6 +24,12 @@ rsrc_n src_n blk_n 50
 cblk_p blk_p lo_p 20p
 cblk_n blk_n lo_n 20p
 
+* Start-up of a sweep or axis state after the ramp. The driver's offset and
+* the tails take about 1.5 ns to settle at ss_hot (2.0 ns is given in the low
+* band and 1.8 ns in the high band). In the third band the driver poles take
+* 0.5 ns each, and 2.5 ns left the band edges unsettled at ss_hot, so 3.5 ns.
+.param startup_ns = {f_lo_ghz < 0.9 ? 3.5 : (f_lo_ghz > 2 ? 1.8 : 2.0)}
+
 * reference current with 1 Mohm output resistance
 iref vdd iref dc 100u
 rref vdd iref 1meg
