@@ -301,7 +301,9 @@ bf8b7aa, before the model bench and the configurations ran side by side,
 took 29 min 48 s and 172.5 CPU-minutes, and gave the same figures in the
 low and high bands. The run of commit ca8209b, which adds only the docs to
 4760ba4, took 26 min 55 s and 172.6 CPU-minutes (10252 s user, 102 s
-system) and gave the same figures to the last digit. `make test` gives signoff twice the cores
+system), and the run of commit 5b39da5, which moves the sweep's start-up
+into the fixture, took 26 min 57 s and 168.6 CPU-minutes (10019 s user,
+96 s system). Both gave the same figures to the last digit. `make test` gives signoff twice the cores
 (`SIGNOFF_JOBS`), because signoff shares its cores among the planted faults,
 whose runs otherwise queue behind each other.
 
