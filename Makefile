@@ -10,14 +10,17 @@ comma := ,
 
 all: sweep
 
-LAYOUTS := build/gds/interpolator.gds build/gds/dac_array.gds
+LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 build: build/steer_table.inc build/settle_sequence.vvp $(LAYOUTS) flow
 
-# Each drawing script writes build/gds/CELL.gds from the project root
+# Each drawing script writes build/gds/CELL.gds from the project root. Magic
+# exits 0 when its script stops on an error, so the old GDS goes first and
+# only a finished script leaves one.
 build/gds/%.gds: layout/%.tcl
 	mkdir -p build/gds
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/gds/$*.log 2>&1 || { tail -20 build/gds/$*.log; exit 1; }
 	test -s $@
 

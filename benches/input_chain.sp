@@ -1,5 +1,6 @@
 * input chain: lo_buffer, polyphase and two iq_limiters
 
+.param lo_dbm = 0
 .param f_lo = {f_lo_ghz*1e9}
 .param t_lo = {1/f_lo}
 .param band_high = {f_lo_ghz > 2 ? 1 : 0}
@@ -14,11 +15,13 @@ vaux aux 0 {vdd}
 vband band 0 {vdd*band_high}
 vband_lf band_lf 0 {vdd*band_third}
 
-* LO, 0 dBm available from 100 ohm, through the generator DC block, as a
+* LO, lo_dbm available from 100 ohm, through the generator DC block, as a
 * cosine under a two-period raised-cosine ramp, as in the channel's fixture
 .param t_ramp = {2*t_lo}
-blo_p src_p 0 v = 0.4472*(time < t_ramp ? 0.5 - 0.5*cos(3.14159265*time/t_ramp) : 1)*cos(6.28318531*f_lo*time)
-blo_n src_n 0 v = -0.4472*(time < t_ramp ? 0.5 - 0.5*cos(3.14159265*time/t_ramp) : 1)*cos(6.28318531*f_lo*time)
+.param lo_decades = {lo_dbm/20}
+.param lo_peak = {0.4472*pwr(10, lo_decades)}
+blo_p src_p 0 v = lo_peak*(time < t_ramp ? 0.5 - 0.5*cos(3.14159265*time/t_ramp) : 1)*cos(6.28318531*f_lo*time)
+blo_n src_n 0 v = -lo_peak*(time < t_ramp ? 0.5 - 0.5*cos(3.14159265*time/t_ramp) : 1)*cos(6.28318531*f_lo*time)
 rsrc_p src_p blk_p 50
 rsrc_n src_n blk_n 50
 cblk_p blk_p lo_p 20p
@@ -38,7 +41,7 @@ xdlim ib_lim ib_lim 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 p
 * chain
 xbuf vdd 0 lo_p lo_n buf_p buf_n ib_buf lo_buffer
 xdec vdd 0 band band_lf sel_low sel_lf band_decode
-xppf vdd 0 buf_p buf_n i_p i_n q_p q_n sel_low sel_lf polyphase
+xppf 0 buf_p buf_n i_p i_n q_p q_n sel_low sel_lf polyphase
 xlim_i vdd 0 i_p i_n gi_p gi_n ib_lim sel_lf iq_limiter
 xlim_q vdd 0 q_p q_n gq_p gq_n ib_lim sel_lf iq_limiter
 

@@ -19,7 +19,7 @@ xdec vdd vss band band_lf sel_low sel_lf band_decode
 
 * LO path
 xbuf vdd vss lo_p lo_n buf_p buf_n ib_buf lo_buffer
-xppf vdd vss buf_p buf_n pi_p pi_n pq_p pq_n sel_low sel_lf polyphase
+xppf vss buf_p buf_n pi_p pi_n pq_p pq_n sel_low sel_lf polyphase
 xlim_i vdd vss pi_p pi_n gi_p gi_n ib_lim sel_lf iq_limiter
 xlim_q vdd vss pq_p pq_n gq_p gq_n ib_lim sel_lf iq_limiter
 xint vdd vss gi_p gi_n gq_p gq_n mid_p mid_n ti_p ti_n tq_p tq_n dump_i dump_q dump_g interpolator

@@ -1,6 +1,6 @@
 * RC polyphase filter, three stages with low-band and third-band capacitor banks
 
-.subckt polyphase vdd vss in_p in_n i_p i_n q_p q_n sel_low sel_lf
+.subckt polyphase vss in_p in_n i_p i_n q_p q_n sel_low sel_lf
 
 * input common mode
 * The 90 and 270 degree inputs of the first stage are tied to the input

@@ -56,3 +56,18 @@ def test_unreadable_run_fails(runs, capsys):
 def test_empty_folder_fails(tmp_path):
     (tmp_path / "sweep").mkdir()
     assert band_table.main([str(tmp_path / "sweep")]) == 1
+
+
+def test_levels_get_a_column(tmp_path, capsys):
+    runs = tmp_path / "sweep"
+    write_run(runs / f"tt_f_lo_ghz_{waves.F_GHZ}_lo_dbm_6.0", 0.5, 0.3)
+    write_run(runs / f"tt_f_lo_ghz_{waves.F_GHZ}_lo_dbm_-6.0", 8.0, 0.2)
+    assert band_table.main([str(runs)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].split("|")[3].strip() == "dBm"
+    # the lower level sorts first, and each keeps its own figures
+    first, second = ([cell.strip() for cell in line.split("|")[1:-1]] for line in lines[2:4])
+    assert (first[2], second[2]) == ("-6", "6")
+    assert float(first[5]) == pytest.approx(8.0 * math.sqrt(31 / 32) / math.sqrt(32), abs=0.02)
+    assert float(second[5]) == pytest.approx(0.5 * math.sqrt(31 / 32) / math.sqrt(32), abs=0.02)
+    assert float(first[9]) == pytest.approx(400, abs=1)
