@@ -6,7 +6,7 @@ SWEEP_DIR := build/signoff/phase_rotator.sim.sweep/spec/sweep
 JOBS ?= $(shell nproc)
 comma := ,
 
-.PHONY: all build flow bands crossed mismatch third-band sweep logic test script-tests signoff pending clean
+.PHONY: all build flow bands crossed drive mismatch third-band sweep logic test script-tests signoff pending clean
 
 all: sweep
 
@@ -75,6 +75,11 @@ third-band: build
 	cat build/third_band_model/spec/table.md
 	$(call sweep_table,third_band_mismatch,signoff/phase_rotator.toml,--corner tt --at f_lo_ghz=0.65 --samples 10)
 
+# LO drive range: the 32-state sweep at -6, 0 and +6 dBm of available LO
+# power, every corner, at the centre of each band
+drive: build
+	$(call sweep_table,drive,signoff/phase_rotator.toml,--corner $(BAND_CORNERS) --at f_lo_ghz=0.65$(comma)1.3$(comma)2.6 --at lo_dbm=-6$(comma)0$(comma)6 --samples 0)
+
 # Ten fixed-seed mismatch samples at tt in both bands
 mismatch: build
 	$(call sweep_table,mismatch,signoff/phase_rotator.toml,--corner tt --at f_lo_ghz=1.3$(comma)2.6 --samples 10)
@@ -83,7 +88,7 @@ mismatch: build
 crossed: build
 	signoff sim tests/cases/crossed_corners.toml settle --at f_lo_ghz=2.6 -j $(JOBS) \
 		--out build/crossed_settle > build/crossed_settle.log
-	signoff sim tests/cases/crossed_corners.toml interpolator_iq dac_array_dc -j $(JOBS) \
+	signoff sim tests/cases/crossed_corners.toml interpolator_iq dac_array_dc polyphase_iq iq_limiter_drive -j $(JOBS) \
 		--out build/crossed_blocks > build/crossed_blocks.log
 	signoff sim tests/cases/crossed_corners.toml input_chain --at f_lo_ghz=1.3,2.6 -j $(JOBS) \
 		--out build/crossed_chain > build/crossed_chain.log

@@ -1,6 +1,7 @@
 * Axis: one DAC axis at a time, each magnitude that a code uses, of both signs, the other axis dumped
 
 .param f_lo_ghz = 1.3
+.param lo_dbm = 0
 .param axis_q = 0
 .param negative = 0
 .param magnitude = 15

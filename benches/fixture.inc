@@ -8,7 +8,7 @@
 * supply
 vdd vdd 0 {vdd}
 
-* LO: 0 dBm available from a 100 ohm differential source (0.894 V peak emf)
+* LO: lo_dbm available from a 100 ohm differential source (0.894 V peak emf at 0 dBm)
 * through a generator DC block (20 pF, 2 ns with the source and the 50 ohm
 * termination). A sine switched on at t = 0 leaves a tail of about
 * A/(omega tau) on the block and on every other slow node of the filter (the
@@ -16,9 +16,12 @@ vdd vdd 0 {vdd}
 * The LO is a cosine under a raised-cosine ramp of two whole periods, whose
 * first-order tail is zero for every time constant, so each state starts
 * from an operating point with no LO and is in steady state after the ramp.
+* lo_dbm sets the available power, 0 dBm unless a run gives another.
 .param t_ramp = {2*t_lo}
-blo_p src_p 0 v = 0.4472*(time < t_ramp ? 0.5 - 0.5*cos(3.14159265*time/t_ramp) : 1)*cos(6.28318531*f_lo*time)
-blo_n src_n 0 v = -0.4472*(time < t_ramp ? 0.5 - 0.5*cos(3.14159265*time/t_ramp) : 1)*cos(6.28318531*f_lo*time)
+.param lo_decades = {lo_dbm/20}
+.param lo_peak = {0.4472*pwr(10, lo_decades)}
+blo_p src_p 0 v = lo_peak*(time < t_ramp ? 0.5 - 0.5*cos(3.14159265*time/t_ramp) : 1)*cos(6.28318531*f_lo*time)
+blo_n src_n 0 v = -lo_peak*(time < t_ramp ? 0.5 - 0.5*cos(3.14159265*time/t_ramp) : 1)*cos(6.28318531*f_lo*time)
 rsrc_p src_p blk_p 50
 rsrc_n src_n blk_n 50
 cblk_p blk_p lo_p 20p
@@ -28,7 +31,10 @@ cblk_n blk_n lo_n 20p
 * the tails take about 1.5 ns to settle at ss_hot (2.0 ns is given in the low
 * band and 1.8 ns in the high band). In the third band the driver poles take
 * 0.5 ns each, and 2.5 ns left the band edges unsettled at ss_hot, so 3.5 ns.
-.param startup_ns = {f_lo_ghz < 0.9 ? 3.5 : (f_lo_ghz > 2 ? 1.8 : 2.0)}
+* An LO below 0 dBm leaves the driver's offset a swing of about 1 ns that
+* still moved the phase 0.05 deg a period 2 ns after the ramp (ss_hot,
+* 1.3 GHz, -6 dBm), so such a run waits 1 ns more.
+.param startup_ns = {(f_lo_ghz < 0.9 ? 3.5 : (f_lo_ghz > 2 ? 1.8 : 2.0)) + (lo_dbm < 0 ? 1.0 : 0)}
 
 * reference current with 1 Mohm output resistance
 iref vdd iref dc 100u

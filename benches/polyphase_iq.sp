@@ -40,7 +40,8 @@ foreach edge 0.55 0.75 1.1 1.5 2.2 3.0
   let error_deg = 180/pi*ph(ratio) - 90
   let error_deg = error_deg - 360*floor((error_deg + 180)/360)
   let gain_db = 20*log10(mag(ratio))
-  echo "edge $edge GHz: I/Q error $&error_deg deg, Q/I $&gain_db dB"
+  let through_db = 20*log10(mag(v(i_p) - v(i_n)))
+  echo "edge $edge GHz: I/Q error $&error_deg deg, Q/I $&gain_db dB, I/in $&through_db dB"
   let worst[index] = abs(error_deg)
   let index = index + 1
   destroy $curplot

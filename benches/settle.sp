@@ -1,6 +1,7 @@
 * Settle: element 0 stepped through codes 0, 16, 9, 7, 31, 9, 2, 3 by phase_update in d_cosim
 
 .param f_lo_ghz = 1.3
+.param lo_dbm = 0
 
 .include spice/phase_rotator.spice
 .include benches/fixture.inc

@@ -1,6 +1,7 @@
 * Sweep: the 32 phase states, each a short transient from its own operating point
 
 .param f_lo_ghz = 1.3
+.param lo_dbm = 0
 
 .include spice/phase_rotator.spice
 .include benches/fixture.inc

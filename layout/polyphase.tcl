@@ -1,28 +1,34 @@
 # Polyphase filter: one arm cell of three RC stages, stacked four times in ring order
 #
-#          straps  ch0        stage 1            ch1       stage 2       ch2      stage 3
-#   ip     | | |  |:|:|:|  R1 CLb CLa Cb Ca C1  |:|:|:|  R2 CLb .. C2  |:|:|:|  R3 CLb .. C3  -> i_p
-#   qp     | | |  |:|:|:|  (the same cell, moved down one row)                                -> q_p
-#   in     | | |  |:|:|:|                                                                      -> i_n
-#   qn     | | |  |:|:|:|                                                                      -> q_n
+#          straps  ch0        stage 1                ch1       stage 2                ch2      stage 3
+#   ip     | | |  |:|:|:|  CLb Cb C1 Ca CLa(R1)  |:|:|:|  C2(R2) CLb Cb Ca CLa  |:|:|:|  C3(R3) ..  -> i_p
+#   qp     | | |  |:|:|:|  (the same cell, moved down one row)                              -> q_p
+#   in     | | |  |:|:|:|                                                                    -> i_n
+#   qn     | | |  |:|:|:|                                                                    -> q_n
 #                 cm resistors
+#
+# CL and C are the lf and low twins (b on the input side, a on the output
+# side), and each stage resistor lies in the lane above the cap it follows.
 #
 # The arms are pure translations of one cell, so every arm has the same wiring
 # whatever its phase. Each channel holds one m3 track per arm in the same ring
 # order, each between vss shields and running the whole height of the stack,
 # so the link that wraps from qn back to ip is as long as the others. An arm
-# reaches its own node (top of the row) and the node of the arm before it (under
-# the caps) by m4 stubs that cross the whole channel, with a via only at the
-# track they belong to.
+# reaches its own node (in the lane above the caps) and the node of the arm
+# before it (at mid-height of the caps) by m4 stubs that cross the whole
+# channel, with a via only at the track they belong to.
 #
-# In a row the caps are top-aligned. Above them runs the lane of s_k: the stage
-# resistor and the m4 bus to the top plates of C_k and both a-caps. Under them
-# runs the m4 bus of s_{k-1} of the arm before, to the top plates of both
-# b-caps and the bottom plate of C_k. Each twin's switch sits under its a-cap,
-# and the 20 kohm bleeds stand in the gaps between caps, each tied to the plate
-# on its left. A rail closes every row at the bottom (vss tap, both selects and
-# an m4 vss line), and one more rail over the top row gives it the same
-# neighbours as the others.
+# Every stage keeps the caps on its input side (b-caps, and the bottom plate
+# of C_k) apart from those on its output side (a-caps, top of C_k), so that
+# each node is joined through the m4 top plates themselves with short
+# bridges instead of buses along the row. Stage 1 puts C1 between the two
+# sides and R1 at its output end, so the stage-long lane is the input's.
+# Stages 2 and 3 put C_k and R_k at the input end, and the line from R_k to
+# the a-caps runs just over the b-caps, whose top plates take much of its
+# field. Each switch sits below its a-cap and reaches the b-plate on m3; the
+# 20 kohm bleeds stand in the gaps between caps, each tied to the plate on its
+# left. A rail closes every row at the bottom (vss tap and both selects), and
+# one more rail over the top row gives it the same neighbours as the others.
 
 # sizes by stage
 set resistor_l {0.96 2.05 3.13}
@@ -31,29 +37,34 @@ set cap_size [dict create \
     low_b {11.89 8.96 7.13}   low_a {11.89 8.96 7.13} \
     main {8.36 6.29 5.00}]
 set cap_order {lf_b lf_a low_b low_a main}
+set stage_order [list {lf_b low_b main low_a lf_a} {main lf_b low_b low_a lf_a} {main lf_b low_b low_a lf_a}]
 # switches: w per finger and fingers, so the schematic's w is their product
 set low_switch {{4 4} {4.5 2} {3 2}}
 set lf_switch {{4 1} {2 1} {1.5 1}}
 set outputs {i_p q_p i_n q_n}
 
-# Channel lines, left to right: shield, track, shield, ... shield. The tracks
-# are wider than the shields to cut the extra resistance of the wrapping link,
-# which runs three rows along its track where the others run one.
+# Channel lines, left to right: shield, track, shield, ... shield. Track
+# capacitance is mostly sidewall to the shields, so the gap is wide; the
+# wrapping link runs up to 37 um more of its track than the others, which at
+# 0.5 um adds 3.5 ohm.
 set shield_w 0.3
-set track_w 0.8
-set line_gap 0.6
+set track_w 0.5
+set line_gap 2.0
 
 # m3 that is not a cap's own plate keeps cap_clear from the cap (the rule is
-# 1.34 um). The gap between caps holds a bleed and its tie to the left plate.
+# 1.34 um). A gap between caps holds a bleed and its tie to the left plate,
+# or, after C_k, the tab that takes the input-side line off its bottom plate.
 set cap_clear 1.4
 set cap_gap 1.95
+set plate_gap 1.9
 
 # vertical plan of a row (um from its bottom)
 set rail_y 0.3
 set sel_y [dict create sel_lf 1.05 sel_low 1.75]
-set shield_y 2.8                            ;# m4 vss line between rows
 set bleed_foot 1.1                          ;# resistor poly 0.48 above the tap
-set bus_w 0.8
+set lane_w 0.3                              ;# m4 lanes, stubs and bridges
+set b_y {14.0 16.5 16.5}                    ;# input-side line, below C1's m4 in stage 1
+set a_y 20.0                                ;# output-side bridges
 
 proc snap5 {v} { return [expr {round($v * 200) / 200.0}] }
 
@@ -65,6 +76,12 @@ proc rect {layer x0 y0 x1 y1} {
 
 proc patch {layer x y w h} {
     rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+
+# horizontal m4 line of lane_w
+proc hline {x0 x1 y} {
+    global lane_w
+    rect m4 $x0 [expr {$y - $lane_w / 2}] $x1 [expr {$y + $lane_w / 2}]
 }
 
 # via stack from metal `from` up to metal `to`, cuts 0.08 um inside the metal
@@ -180,27 +197,49 @@ for {set c 0} {$c < 3} {incr c} {
     }
     set x [expr {$x - $line_gap + $cap_clear}]
     set stage_left($c) $x
-    foreach name $cap_order {
+    foreach name [lindex $stage_order $c] {
         set side [lindex [dict get $cap_size $name] $c]
         set cap_x($c,$name) [expr {$x + $side / 2}]
+        set cap_left($c,$name) $x
         set cap_right($c,$name) [expr {$x + $side}]
-        set x [expr {$x + $side + $cap_gap}]
+        set x [expr {$x + $side + ($name eq "main" ? $plate_gap : $cap_gap)}]
     }
-    set x [expr {$cap_right($c,main) + $cap_clear}]
+    set x [expr {$cap_right($c,lf_a) + $cap_clear}]
 }
-set arm_right [expr {$cap_right(2,main) + 1.0}]
+set arm_right [expr {$cap_right(2,lf_a) + 1.8}]
 proc track_x {c arm} { global line_x; return $line_x($c,[expr {2 * $arm + 1}]) }
 
 # y plan: the bleed's top head sets the cap tops, the lane keeps its m3 clear
-# of the caps, and the lane resistor keeps 0.48 um from the next row's tap
+# of the caps, and the lane resistor keeps 0.48 um from the next row's tap.
+# Magic couples edges up to 8 um apart, and a coupling between rows would be
+# missing in the top or the bottom arm. So the row is also tall enough that
+# the plates and ties at its top stay 8 um from the stage 1 lf wire of the row
+# above (m3), and the lane from the m4 of the stage 1 lf caps above.
 set bleed_tie [expr {$bleed_foot + $bleed_half + $bleed_head}]
 set cap_top [expr {ceil($bleed_tie * 20) / 20.0}]
 set lane_y [expr {$cap_top + $cap_clear + 0.3}]
-set row_h [expr {ceil(($lane_y + 1.41 / 2 + 0.48) * 20) / 20.0}]
+set over_y [expr {$cap_top + 0.4}]
 for {set s 0} {$s < 3} {incr s} {
-    set cap_bottom [expr {$cap_top - [lindex [dict get $cap_size lf_a] $s]}]
-    set bus_y($s) [expr {$cap_bottom - 0.75}]
-    set wire_y($s) [expr {$cap_bottom - 1.55}]
+    foreach twin {low lf} {
+        set wire_y($s,$twin) [expr {$cap_top - [lindex [dict get $cap_size ${twin}_a] $s] - 1.55}]
+    }
+}
+set halo 8.05
+set row_h [expr {max($lane_y + 1.41 / 2 + 0.48, \
+    $cap_top + 0.2 + $halo - ($wire_y(0,lf) - 0.2), \
+    $lane_y + $lane_w / 2 + $halo - ($cap_top - 16.84 + 0.195))}]
+set row_h [expr {ceil($row_h * 20) / 20.0}]
+
+# stage resistors: R1 over its last cap, R2 and R3 over C_k at the input end
+for {set s 0} {$s < 3} {incr s} {
+    lassign $stage_r($s) half head
+    if {$s == 0} {
+        set r_out($s) [expr {$cap_right($s,lf_a) - 2.4}]
+        set r_in($s) [expr {$r_out($s) - 2 * $head}]
+    } else {
+        set r_in($s) [expr {$stage_left($s) + 0.5}]
+        set r_out($s) [expr {$r_in($s) + 2 * $head}]
+    }
 }
 
 # rail
@@ -209,7 +248,6 @@ foreach {layer w inset} {psd 0.6 0 psc 0.17 0.2 li 0.33 0.1 mcon 0.17 0.2 m1 0.4
     rect $layer $inset [expr {$rail_y - $w / 2}] [expr {$arm_right - $inset}] [expr {$rail_y + $w / 2}]
 }
 dict for {net y} $sel_y { rect m2 0 [expr {$y - 0.2}] $arm_right [expr {$y + 0.2}] }
-rect m4 0 [expr {$shield_y - 0.2}] $arm_right [expr {$shield_y + 0.2}]
 
 # arm
 load polyphase_arm
@@ -225,28 +263,48 @@ for {set s 0} {$s < 3} {incr s} {
         set bottom($name) [expr {$cap_top - $side}]
     }
 
-    # stage resistor in the lane, its input from the left, its output on the bus
+    # stage resistor in the lane
     lassign $stage_r($s) half head
-    set centre [expr {$stage_left($s) + 0.3 + $half}]
-    place_cell polyphase_r$s 90 $centre $lane_y
-    set r_in($s) [expr {$centre - $head}]
-    set r_out($s) [expr {$centre + $head}]
-    stack $r_in($s) $lane_y 1 4 1.8 0.6
-    stack $r_out($s) $lane_y 1 4 1.8 0.6
+    place_cell polyphase_r$s 90 [expr {$r_in($s) + $head}] $lane_y
+    stack $r_in($s) $lane_y 1 4 0.8 0.6
+    stack $r_out($s) $lane_y 1 4 0.8 0.6
 
-    # top plates of s_k: C_k and both a-caps
-    foreach name {lf_a low_a main} {
-        rect m4 [expr {$cap_x($s,$name) - 0.5}] [expr {$cap_top - 0.5}] [expr {$cap_x($s,$name) + 0.5}] $lane_y
+    # Input side: one line from the channel through the b-caps' top plates,
+    # onto the bottom plate of C_k by a tab. In stages 2 and 3, where C_k
+    # comes first, a second tab takes it off again, so the plate itself
+    # carries the line past C_k.
+    set yb [lindex $b_y $s]
+    set main_left $cap_left($s,main)
+    set main_right $cap_right($s,main)
+    set tab_top [expr {$bottom(main) - 0.1}]
+    hline [expr {$chan_left($s) - 0.2}] [expr {$main_left - 0.12}] $yb
+    stack [expr {$main_left - 0.32}] $yb 3 4
+    rect m3 [expr {$main_left - 0.52}] [expr {$yb - 0.2}] [expr {$main_left + 0.4}] $tab_top
+    if {$s > 0} {
+        hline [expr {$main_right + 0.12}] $cap_x($s,low_b) $yb
+        stack [expr {$main_right + 0.32}] $yb 3 4
+        rect m3 [expr {$main_right - 0.4}] [expr {$yb - 0.2}] [expr {$main_right + 0.52}] $tab_top
     }
 
-    # s_{k-1} of the arm before: top plates of both b-caps, bottom plate of C_k
-    set y $bus_y($s)
-    rect m4 [expr {$chan_left($s) - 0.2}] [expr {$y - $bus_w / 2}] [expr {$cap_x($s,main) + 0.4}] [expr {$y + $bus_w / 2}]
-    foreach name {lf_b low_b} {
-        rect m4 [expr {$cap_x($s,$name) - 0.5}] $y [expr {$cap_x($s,$name) + 0.5}] [expr {$bottom($name) + 0.5}]
+    # Output side: bridges between top plates, and risers from the lane. In
+    # stages 2 and 3 the line from R_k to the a-caps drops to just over the
+    # b-caps, whose top plates (C_k's other node) then take much of its field
+    # instead of the substrate.
+    if {$s == 0} {
+        hline [expr {$cap_right($s,main) - 1.0}] [expr {$cap_left($s,lf_a) + 1.0}] $a_y
+        set risers [list $r_out($s) $lane_y]
+    } else {
+        hline [expr {$cap_right($s,low_a) - 1.0}] [expr {$cap_left($s,lf_a) + 1.0}] $a_y
+        set to_main [expr {min($r_out($s), $cap_right($s,main) - 0.8)}]
+        set to_low [expr {$cap_left($s,low_a) + 1.0}]
+        rect m4 [expr {$r_out($s) - 0.3}] [expr {$over_y - $lane_w / 2}] [expr {$r_out($s) + 0.3}] $lane_y
+        hline [expr {min($to_main, $r_out($s)) - 0.5}] [expr {$to_low + 0.5}] $over_y
+        set risers [list $to_main $over_y $to_low $over_y]
+        if {$s == 1} { lappend risers [expr {$cap_right($s,lf_a) - 0.7}] $lane_y }
     }
-    rect m3 [expr {$cap_x($s,main) - 0.5}] [expr {$y - 0.3}] [expr {$cap_x($s,main) + 0.5}] [expr {$bottom(main) - 0.1}]
-    stack $cap_x($s,main) $y 3 4 0.8 0.6
+    foreach {xr yr} $risers {
+        rect m4 [expr {$xr - 0.5}] [expr {$cap_top - 0.5}] [expr {$xr + 0.5}] [expr {$yr + $lane_w / 2}]
+    }
 
     # bleeds, each in the gap right of its cap and tied to that cap's plate
     foreach name {lf_b lf_a low_b low_a} {
@@ -257,11 +315,13 @@ for {set s 0} {$s < 3} {incr s} {
         rect m1 [expr {$xb - 0.15}] $rail_y [expr {$xb + 0.15}] [expr {$bleed_foot + $bleed_half - $bleed_head}]
     }
 
-    # twins: switch under the a-cap, b-plate wired over to it
+    # Twins: switch under the a-cap, b-plate wired over to it. The lf wire
+    # spans the low twin, and this way it lands on the input side of the
+    # stage, where a fF costs less loss than on the output side.
     foreach twin {low lf} sel {sel_low sel_lf} {
         lassign [lindex [set ${twin}_switch] $s] w nf
         set xs $cap_x($s,${twin}_a)
-        set yw $wire_y($s)
+        set yw $wire_y($s,$twin)
         draw_switch polyphase_${twin}_switch$s $xs $yw $w $nf [dict get $sel_y $sel]
         set xa [expr {$xs + $w / 4.0}]
         rect m3 [expr {$xa - 0.2}] [expr {$yw - 0.2}] [expr {$xa + 0.2}] [expr {$bottom(${twin}_a) - 0.1}]
@@ -271,14 +331,12 @@ for {set s 0} {$s < 3} {incr s} {
     }
 }
 
-# s_k buses: from each stage's resistor across the next channel to the next
-# resistor, the last one to the edge as the output
-set from [expr {$chan_left(0) - 0.2}]
-for {set s 0} {$s < 3} {incr s} {
-    rect m4 $from [expr {$lane_y - $bus_w / 2}] [expr {$r_in($s) + 0.9}] [expr {$lane_y + $bus_w / 2}]
-    set from [expr {$r_out($s) - 0.9}]
-}
-rect m4 $from [expr {$lane_y - $bus_w / 2}] $arm_right [expr {$lane_y + $bus_w / 2}]
+# lane: the input from ch0 over stage 1 to R1, and the stubs from each
+# stage's output across the next channel to the next resistor
+hline [expr {$chan_left(0) - 0.2}] [expr {$r_in(0) + 0.3}] $lane_y
+hline $r_out(0) [expr {$r_in(1) + 0.4}] $lane_y
+hline [expr {$cap_right(1,lf_a) - 1.2}] [expr {$r_in(2) + 0.4}] $lane_y
+hline [expr {$cap_right(2,lf_a) - 1.0}] $arm_right $a_y
 
 # top cell: arms from ip at the top down to qn, and one more rail above
 load polyphase
@@ -290,24 +348,29 @@ foreach arm {0 1 2 3} {
 place_cell polyphase_rail 0 0 [expr {4 * $row_h}]
 set top [expr {4 * $row_h + 0.6}]
 
-# Channels, those of the input reaching down to the cm resistors. Each arm's
-# own stub lands on its track in the lane, and its stub under the caps on
+# Channels, those of the input reaching down to the cm resistors. Every
+# track spans the same height, from the lowest stub it takes to the highest.
+# Each arm's own stub lands on its track, and its stub through the caps on
 # the track of the arm before.
 set input_bottom -3.0
 for {set c 0} {$c < 3} {incr c} {
     set line_bottom [expr {$c == 0 ? $input_bottom : 0}]
+    set track_bottom [expr {$c == 0 ? $input_bottom : [lindex $b_y $c] - 0.35}]
+    set track_top [expr {3 * $row_h + $lane_y + 0.35}]
     for {set i 0} {$i < 9} {incr i} {
         set x $line_x($c,$i)
-        rect m3 [expr {$x - $line_w($c,$i) / 2}] $line_bottom [expr {$x + $line_w($c,$i) / 2}] $top
+        set half [expr {$line_w($c,$i) / 2}]
         if {$i % 2 == 0} {
+            rect m3 [expr {$x - $half}] $line_bottom [expr {$x + $half}] $top
             for {set r 0} {$r <= 4} {incr r} { stack $x [expr {$r * $row_h + $rail_y}] 1 3 }
-            for {set r 0} {$r < 4} {incr r} { stack $x [expr {$r * $row_h + $shield_y}] 3 4 }
+        } else {
+            rect m3 [expr {$x - $half}] $track_bottom [expr {$x + $half}] $track_top
         }
     }
     foreach arm {0 1 2 3} {
         set before [expr {($arm + 3) % 4}]
         stack [track_x $c $arm] [expr {$arm_y($arm) + $lane_y}] 3 4 $track_w 0.6
-        stack [track_x $c $before] [expr {$arm_y($arm) + $bus_y($c)}] 3 4 $track_w 0.6
+        stack [track_x $c $before] [expr {$arm_y($arm) + [lindex $b_y $c]}] 3 4 $track_w 0.6
     }
 }
 
@@ -317,7 +380,6 @@ foreach {net x} $strap_x {
     for {set r 0} {$r <= 4} {incr r} {
         if {$net eq "vss"} {
             stack $x [expr {$r * $row_h + $rail_y}] 1 3
-            stack $x [expr {$r * $row_h + $shield_y}] 3 4
         } else {
             stack $x [expr {$r * $row_h + [dict get $sel_y $net]}] 2 3
         }
@@ -325,8 +387,9 @@ foreach {net x} $strap_x {
     label_at $net metal3 $x [expr {$top + 2.7}]
 }
 
-# Input common mode: xrcm_p under track in_p, xrcm_n under track in_n, and
-# their far ends joined on m2 to both cm tracks.
+# Input common mode: xrcm_p from track in_p and xrcm_n from track in_n, both
+# running right under the channel. Their far ends are joined on m2, which
+# comes back along the bottom to both cm tracks.
 set lane_p -0.8
 set lane_n -1.8
 set lane_cm -2.8
@@ -337,17 +400,17 @@ foreach arm {0 2} y [list $lane_p $lane_n] {
     set far($arm) [expr {$x + 2 * $rcm_head}]
     stack $far($arm) $y 1 2
 }
-rect m2 [expr {$far(0) - 0.2}] [expr {$lane_cm - 0.2}] [expr {$far(0) + 0.2}] [expr {$lane_p + 0.2}]
-rect m2 [expr {$far(0) - 0.2}] [expr {$lane_n - 0.2}] [expr {$far(2) + 0.2}] [expr {$lane_n + 0.2}]
-rect m2 [expr {[track_x 0 1] - 0.2}] [expr {$lane_cm - 0.2}] [expr {$far(0) + 0.2}] [expr {$lane_cm + 0.2}]
+rect m2 [expr {$far(0) - 0.2}] [expr {$lane_p - 0.2}] [expr {$far(2) + 0.2}] [expr {$lane_p + 0.2}]
+rect m2 [expr {$far(2) - 0.2}] [expr {$lane_cm - 0.2}] [expr {$far(2) + 0.2}] [expr {$lane_p + 0.2}]
+rect m2 [expr {[track_x 0 1] - 0.2}] [expr {$lane_cm - 0.2}] [expr {$far(2) + 0.2}] [expr {$lane_cm + 0.2}]
 foreach arm {1 3} { stack [track_x 0 $arm] $lane_cm 2 3 }
 
 # ports
 label_at in_p metal3 [track_x 0 0] [expr {$lane_p + 0.5}]
 label_at in_n metal3 [track_x 0 2] [expr {$lane_n + 0.5}]
 foreach arm {0 1 2 3} net $outputs {
-    set y [expr {$arm_y($arm) + $lane_y}]
-    rect m4 [expr {$arm_right - 0.6}] [expr {$y - $bus_w / 2}] $arm_right [expr {$y + $bus_w / 2}]
+    set y [expr {$arm_y($arm) + $a_y}]
+    hline [expr {$arm_right - 0.6}] $arm_right $y
     label_at $net metal4 [expr {$arm_right - 0.3}] $y
 }
 

@@ -1,22 +1,36 @@
-* I/Q limiter, one axis
+* I/Q limiter, one axis: pre-amplifier and limiting pair
 
 .subckt iq_limiter vdd vss in_p in_n out_p out_n ibias sel_lf
 
+* pre-amplifier
+* Small gates keep the filter's load light. Its gain lets the limiting pair
+* switch the quads from an LO 6 dB below nominal.
+xp1 pre_n in_p ptail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+* 0.15 mA a side, gain about 3; 2 um fingers, so each half of the
+* cross-quad shares its drain between two fingers
+xp2 pre_p in_n ptail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xpt ptail ibias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+* 3 bias units, 0.3 mA, in two long fingers: every extracted finger is a
+* device in each whole-channel run
+xrp_p vdd pre_p vss sky130_fd_pr__res_high_po w=0.69 l=3.13
+* 2 kohm, 0.3 V drop, so the limiting pair's gates sit where its load outputs do
+xrp_n vdd pre_n vss sky130_fd_pr__res_high_po w=0.69 l=3.13
+
 * limiting pair
-xm1 out_n in_p tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-* gm/Id about 13 at 0.5 mA, 16 fF input
-xm2 out_p in_n tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xm1 out_n pre_p tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+* gm/Id about 13 at 0.5 mA; half the width costs 15% of gate drive at -6 dBm
+xm2 out_p pre_n tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 
 * Miller neutralization
-* Each input also drives the same-phase output through about the pair's
-* Cgd, which takes most of the Miller load off the polyphase filter.
-xcn_p in_p out_p sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
+* Each gate also drives the same-phase output through about the pair's Cgd,
+* which takes most of the Miller load off the pre-amplifier.
+xcn_p pre_p out_p sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
 * 7 fF
-xcn_n in_n out_n sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
+xcn_n pre_n out_n sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
 
 * tail
-xmt tail ibias vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
-* 10 bias units, 1 mA
+xmt tail ibias vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
+* 10 bias units, 1 mA, in four 20 um fingers (2% above 20 fingers of 4 um)
 
 * loads
 xrl_p vdd out_p vss sky130_fd_pr__res_high_po w=1.41 l=1.40

@@ -35,15 +35,18 @@ xm2 out_p in_n tail_n vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 a
 
 * split tail and degeneration
 * The pair is degenerated so that it does not square the LO. A third
-* harmonic at the filter input reaches I and Q with different shapes and
-* the limiters turn that into I/Q phase error (1 to 3 deg undegenerated).
+* harmonic at the filter input reaches I and Q with different shapes, and
+* the limiters, which act on its zero crossings, turn that into I/Q phase
+* error. More degeneration holds the top of the LO drive range and costs
+* gain at its bottom.
 xmt_p tail_p ibias vss vss sky130_fd_pr__nfet_01v8 w=104 l=0.5 nf=26 ad=15.08 as=16.24 pd=111.5 ps=120.1
 * 13 bias units, 1.3 mA per side
 xmt_n tail_n ibias vss vss sky130_fd_pr__nfet_01v8 w=104 l=0.5 nf=26 ad=15.08 as=16.24 pd=111.5 ps=120.1
-xrd1 tail_p tail_n vss sky130_fd_pr__res_high_po w=1.41 l=0.5
-* 3 x 393 ohm, 131 ohm, trades 14% of swing for 1.4 deg
-xrd2 tail_p tail_n vss sky130_fd_pr__res_high_po w=1.41 l=0.5
-xrd3 tail_p tail_n vss sky130_fd_pr__res_high_po w=1.41 l=0.5
+xrd1 tail_p tail_n vss sky130_fd_pr__res_high_po w=1.41 l=1.07
+xrd2 tail_p tail_n vss sky130_fd_pr__res_high_po w=1.41 l=1.07
+* 2 x 524 ohm, 262 ohm: up to 6 deg of I/Q error at +6 dBm against 8 at
+* 196 ohm (input-chain bench, ss_cold, 0.55 GHz), and 2 dB more filter
+* output at -6 dBm than 393 ohm
 
 * loads, 2 x 800 ohm per side
 xrl_p1 vdd out_p vss sky130_fd_pr__res_high_po w=1.41 l=2.27

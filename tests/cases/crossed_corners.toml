@@ -21,6 +21,14 @@ layout = "build/gds/interpolator.gds"
 name = "dac_array"
 layout = "build/gds/dac_array.gds"
 
+[[cell]]
+name = "polyphase"
+layout = "build/gds/polyphase.gds"
+
+[[cell]]
+name = "iq_limiter"
+layout = "build/gds/iq_limiter.gds"
+
 [spice]
 init = ["set num_threads=1"]
 # KLU solves the channel about 12% faster than SPARSE, to the same digits
@@ -84,6 +92,14 @@ deck = "benches/interpolator_iq.sp"
 name = "dac_array_dc"
 deck = "benches/dac_array_dc.sp"
 
+[[bench]]
+name = "polyphase_iq"
+deck = "benches/polyphase_iq.sp"
+
+[[bench]]
+name = "iq_limiter_drive"
+deck = "benches/iq_limiter_drive.sp"
+
 # The drawn blocks' own rows, as in their analog configurations
 [[spec]]
 name = "weight_error"
@@ -99,3 +115,17 @@ figure = "interpolator_iq.quadrature_error_deg"
 max = 1.0
 unit = "deg"
 about = "Phase of the Q-only output against the I-only output, less 90 deg, absolute"
+
+[[spec]]
+name = "iq_phase_error"
+figure = "polyphase_iq.iq_error_deg"
+max = 1.0
+unit = "deg"
+about = "I/Q phase error of the filter, less 90 deg, absolute, worst of the six band edges"
+
+[[spec]]
+name = "am_pm"
+figure = "iq_limiter_drive.am_pm_deg_per_db"
+max = 0.9
+unit = "deg/dB"
+about = "Change of the limiter output's phase for 1 dB more input, at the filter's nominal level and 3.0 GHz"
