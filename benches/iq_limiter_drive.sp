@@ -2,7 +2,7 @@
 
 .param f_lo = 3.0e9
 .param t_lo = {1/f_lo}
-.param level = 0.12
+.param level = 0.07
 .param t_ramp = {2*t_lo}
 .param t_start = {t_ramp + ceil(2e-9/t_lo)*t_lo}
 .param t_stop = {t_start + 2*t_lo}
@@ -14,7 +14,8 @@ vdd vdd 0 {vdd}
 vaux aux 0 {vdd}
 
 * The filter's output: peak differential `level` at the buffer's common mode,
-* from the last stage's 1 kohm, under the channel's two-period ramp
+* from the last stage's 1 kohm, under the channel's two-period ramp. The
+* drawn filter gives about 70 mV at 3.0 GHz from an LO of 0 dBm.
 bin_p src_p 0 v = v_cm + level/2*(time < t_ramp ? 0.5 - 0.5*cos(3.14159265*time/t_ramp) : 1)*cos(6.28318531*f_lo*time)
 bin_n src_n 0 v = v_cm - level/2*(time < t_ramp ? 0.5 - 0.5*cos(3.14159265*time/t_ramp) : 1)*cos(6.28318531*f_lo*time)
 rin_p src_p in_p 1k
@@ -63,11 +64,11 @@ save in_c in_s out_c out_s win_a win_b
 * operating point
 foreach run 1 2 3
   if $run = 2
-    alterparam level = 0.1346
+    alterparam level = 0.07854
     reset
   end
   if $run = 3
-    alterparam level = 0.06
+    alterparam level = 0.035
     reset
   end
   tran $&t_step $&t_stop 0 $&t_step

@@ -24,6 +24,7 @@ xdut 0 in_p in_n i_p i_n q_p q_n sel_low sel_lf polyphase
 .control
 set num_threads=1
 let worst = vector(6)
+let worst_ratio = vector(6)
 let index = 0
 
 * both edges of the third, low and high bands
@@ -43,12 +44,14 @@ foreach edge 0.55 0.75 1.1 1.5 2.2 3.0
   let through_db = 20*log10(mag(v(i_p) - v(i_n)))
   echo "edge $edge GHz: I/Q error $&error_deg deg, Q/I $&gain_db dB, I/in $&through_db dB"
   let worst[index] = abs(error_deg)
+  let worst_ratio[index] = abs(gain_db)
   let index = index + 1
   destroy $curplot
 end
 
 let iq_error_deg = vecmax(worst)
-print iq_error_deg
+let iq_ratio_db = vecmax(worst_ratio)
+print iq_error_deg iq_ratio_db
 .endc
 
 .end

@@ -23,8 +23,8 @@
 # the inputs on two risers at the left. These crossings are the only places
 # where the halves are not mirror images.
 #
-# Pre-amplifier units are two 2 um fingers on one drain, gate heads at the far
-# end and the drain led out at the axis end. Limiting units are two 6 um
+# Pre-amplifier units are four 2 um fingers, S D S D S, gate heads at the far
+# end and both drains led out at the axis end. Limiting units are two 6 um
 # fingers on one drain, gate heads at the axis end. The tail halves are long
 # fingers along x over each row, gated from ibias on the left. The out ports
 # sit on the m4 straps between the neutralising and third-band caps.
@@ -40,30 +40,30 @@ set other_y 1.8              ;# m2 drain track of the other half's out net
 set own_y 2.75               ;# m3 drain track of this half's out net
 set near_y 3.5               ;# input to the unit at this end of the row
 set far_y 4.5                ;# input to the unit at the far end
-set pre_x {3.34 7.66}
-set lim_x {4.78 6.22}
-set mid_x 5.5
+set pre_x {3.78 8.98}
+set lim_x {5.66 7.10}
+set mid_x 6.38
 set ibias_x 0.6
 set in_x {0.95 2.45}         ;# in_p, in_n risers
-set out_x {8.75 9.65}        ;# out_p, out_n links across the axis
-set vdd_x 15.0               ;# vdd across the axis
-set vdd_y 7.0                ;# vdd along both loads' far ends
+set out_x {10.51 11.41}      ;# out_p, out_n links across the axis
+set vdd_x 16.76              ;# vdd across the axis
+set vdd_y 6.5                ;# vdd along both loads' far ends
 set ptail_x 2.9              ;# ptail across the axis
-set tail_x 23.3              ;# tail across the axis
+set tail_x 25.06             ;# tail across the axis
 
 # tails (um): fingers along x, heads at x = 0.9
-set ptail_at {7.205 9.44}    ;# ptail strip 9.045, vss 9.835
+set ptail_at {9.205 9.44}    ;# ptail strip 9.045, vss 9.835
 set tail_at {11.205 11.185}  ;# vss 10.395 and 11.975, tail 11.185
-set ring_x 23.9
+set ring_x 25.66
 set ring_y 12.9
 set bleed_y 13.95
 
 # loads (um); caps by the centre of their top plate
-set rp_at {10.9 4.25}
-set rl_at {13.35 5.4}
-set cn_at {13.35 1.7}
-set cl_at {19.55 5.13}
-set switch_x 18.9
+set rp_at {12.66 3.72}
+set rl_at {15.11 5.4}
+set cn_at {15.11 1.7}
+set cl_at {21.31 5.13}
+set switch_x 20.66
 set cap_offset 0.73          ;# the generator puts the cap this far left of the origin
 
 proc snap5 {v} { return [expr {round($v * 200) / 200.0}] }
@@ -138,9 +138,9 @@ drc off
 draw_device iq_limiter_input nfet_01v8_lvt {w 2 l 0.15 nf 1 guard 0 botc 0 viagate 0 viadrn +10 viasrc -50}
 draw_device iq_limiter_finger nfet_01v8_lvt {w 6 l 0.15 nf 1 guard 0 topc 0 viadrn +50 viasrc -50}
 draw_device iq_limiter_sw nfet_01v8 {w 4 l 0.15 nf 1 guard 0 botc 0}
-draw_device iq_limiter_ptail nfet_01v8 {w 12 l 0.5 nf 1 guard 0 botc 0}
+draw_device iq_limiter_ptail nfet_01v8 {w 16 l 0.5 nf 1 guard 0 botc 0}
 draw_device iq_limiter_tail nfet_01v8 {w 20 l 0.5 nf 2 guard 0 botc 0}
-draw_device iq_limiter_rp res_high_po_0p69 {l 3.13 guard 0}
+draw_device iq_limiter_rp res_high_po_0p69 {l 2.07 guard 0}
 draw_device iq_limiter_rl res_high_po_1p41 {l 1.40 guard 0}
 draw_device iq_limiter_bleed res_high_po_0p35 {l 19.1 guard 0}
 
@@ -154,15 +154,19 @@ rect poly -0.06 -3.285 0.06 -2.955
 rect li -0.06 -3.205 0.06 -3.035
 rect m1 -0.08 -3.235 0.08 -3.005
 
-# The pre-amplifier's heads carry no metal of their own: one contact in the
-# middle leaves room for the source strips to pass them on m1.
-load iq_limiter_input_pair
-place_cell iq_limiter_input h -0.22 0
-place_cell iq_limiter_input 0 0.22 0
-rect poly -0.06 0.955 0.06 1.285
-rect li -0.22 1.035 0.22 1.205
-patch mcon 0 1.12 0.17 0.17
-patch m1 0 1.12 0.29 0.23
+# Pre-amplifier unit, S D S D S. The heads carry no metal of their own: one
+# contact over the left drain leaves room for the source strips to pass them
+# on m1.
+load iq_limiter_input_unit
+foreach x {-0.66 -0.22 0.22 0.66} orient {h 0 h 0} {
+    place_cell iq_limiter_input $orient $x 0
+}
+foreach x {-0.44 0 0.44} {
+    rect poly [expr {$x - 0.06}] 0.955 [expr {$x + 0.06}] 1.285
+}
+rect li -0.66 1.035 0.66 1.205
+patch mcon -0.44 1.12 0.17 0.17
+patch m1 -0.44 1.12 0.29 0.23
 
 # third-band switches along x on a shared vss strip, heads joined on the left
 load iq_limiter_switch
@@ -198,29 +202,30 @@ proc half {s in out} {
     # units: the near pre-amplifier drives the left limiting gate with the
     # other half's pre net, the far one the right gate with this half's
     foreach x [list $near $far] {
-        place_cell iq_limiter_input_pair $orient $x [expr {$s * $pre_origin}]
+        place_cell iq_limiter_input_unit $orient $x [expr {$s * $pre_origin}]
     }
     foreach x [list $left $right] {
         place_cell iq_limiter_pair $orient $x [expr {$s * $lim_origin}]
     }
 
     # pre links along the heads; this half's goes on to its load
-    foreach from [list $near $right] to [list $left [lindex $rp_at 0]] drain [list $near $far] {
-        rect m1 [expr {$drain - 0.115}] [expr {$s * ($head_y - 0.115)}] [expr {$drain + 0.115}] [expr {$s * 1.45}]
+    foreach from [list [expr {$near - 0.44}] $right] to [list $left [lindex $rp_at 0]] unit [list $near $far] {
+        foreach drain [list [expr {$unit - 0.44}] [expr {$unit + 0.44}]] {
+            rect m1 [expr {$drain - 0.115}] [expr {$s * ($head_y - 0.115)}] [expr {$drain + 0.115}] [expr {$s * 1.45}]
+        }
         rect m1 [expr {$from - 0.115}] [expr {$s * ($head_y - 0.115)}] $to [expr {$s * ($head_y + 0.115)}]
     }
 
     # Pre-amplifier sources: m1 past the heads to a bar, one riser to ptail.
     # The riser's via sits above the bar to clear the input's via on the head.
     foreach x [list $near $far] {
-        foreach side {-0.44 0.44} {
+        foreach side {-0.88 0 0.88} {
             rect m1 [expr {$x + $side - 0.115}] [expr {$s * 2.1}] [expr {$x + $side + 0.115}] [expr {$s * ($pre_bar_y + 0.115)}]
         }
-        rect m1 [expr {$x - 0.555}] [expr {$s * ($pre_bar_y - 0.115)}] [expr {$x + 0.555}] [expr {$s * ($pre_bar_y + 0.115)}]
-        set riser [expr {$x + 0.44}]
-        strip_via $riser [expr {$s * ($pre_bar_y + 0.25)}]
-        vwire m2 $riser [expr {$s * ($pre_bar_y + 0.25)}] [expr {$s * ([lindex $ptail_at 1] - 0.395)}]
-        strip_via $riser [expr {$s * ([lindex $ptail_at 1] - 0.395)}]
+        rect m1 [expr {$x - 0.995}] [expr {$s * ($pre_bar_y - 0.115)}] [expr {$x + 0.995}] [expr {$s * ($pre_bar_y + 0.115)}]
+        strip_via $x [expr {$s * ($pre_bar_y + 0.25)}]
+        vwire m2 $x [expr {$s * ($pre_bar_y + 0.25)}] [expr {$s * ([lindex $ptail_at 1] - 0.395)}]
+        strip_via $x [expr {$s * ([lindex $ptail_at 1] - 0.395)}]
     }
 
     # limiting sources: m1 past the far end to a bar, one riser to tail
@@ -242,20 +247,23 @@ proc half {s in out} {
     hwire m2 $right [lindex $out_x 1] [expr {$s * $other_y}] 0.3
     stack $other_link [expr {$s * $other_y}] 2 3
 
-    # Inputs from m4 risers, to the near unit on m2 and the far one on m4.
-    # Both wires start at the outer riser, so in_n's run on past its own
-    # riser and the two inputs carry the same metal.
+    # Inputs from m4 risers, to the near unit on m2 and the far one on m4,
+    # each on the head contact over the unit's left drain. Both wires start
+    # at the outer riser, so in_n's run on past its own riser and the two
+    # inputs carry the same metal.
     lassign $in_x in_near in_far
     if {$s < 0} { lassign $in_x in_far in_near }
     set outer [lindex $in_x 0]
-    strip_via $near [expr {$s * $pre_head_y}]
-    vwire m2 $near [expr {$s * $pre_head_y}] [expr {$s * $near_y}]
-    hwire m2 $outer $near [expr {$s * $near_y}]
+    set near_head [expr {$near - 0.44}]
+    set far_head [expr {$far - 0.44}]
+    strip_via $near_head [expr {$s * $pre_head_y}]
+    vwire m2 $near_head [expr {$s * $pre_head_y}] [expr {$s * $near_y}]
+    hwire m2 $outer $near_head [expr {$s * $near_y}]
     stack $in_near [expr {$s * $near_y}] 2 4
-    strip_stack $far [expr {$s * $pre_head_y}]
-    vwire m3 $far [expr {$s * $pre_head_y}] [expr {$s * $far_y}] 0.3
-    stack $far [expr {$s * $far_y}] 3 4
-    hwire m4 $outer $far [expr {$s * $far_y}] 0.3
+    strip_stack $far_head [expr {$s * $pre_head_y}]
+    vwire m3 $far_head [expr {$s * $pre_head_y}] [expr {$s * $far_y}] 0.3
+    stack $far_head [expr {$s * $far_y}] 3 4
+    hwire m4 $outer $far_head [expr {$s * $far_y}] 0.3
 
     # tails: gates on ibias at the left, vss strips to the ring on the right
     place_cell iq_limiter_ptail $along [lindex $ptail_at 0] [expr {$s * [lindex $ptail_at 1]}]
@@ -266,8 +274,8 @@ proc half {s in out} {
     set vss_pt [expr {[lindex $ptail_at 1] + 0.395}]
     set vss_lo [expr {[lindex $tail_at 1] - 0.79}]
     set vss_hi [expr {[lindex $tail_at 1] + 0.79}]
-    hwire m1 13.0 14.15 [expr {$s * $vss_pt}] 0.23
-    rect m1 13.85 [expr {$s * $vss_pt}] 14.15 [expr {$s * $vss_lo}]
+    hwire m1 17.0 18.15 [expr {$s * $vss_pt}] 0.23
+    rect m1 17.85 [expr {$s * $vss_pt}] 18.15 [expr {$s * $vss_lo}]
     foreach y [list $vss_lo $vss_hi] { hwire m1 21.0 $ring_x [expr {$s * $y}] 0.23 }
     hwire m1 21.0 $tail_x [expr {$s * [lindex $tail_at 1]}] 0.23
     strip_via $tail_x [expr {$s * [lindex $tail_at 1]}]
@@ -308,9 +316,10 @@ proc half {s in out} {
     rect m3 [expr {$xd - 0.2}] [expr {$s * 0.24}] [expr {$xd + 0.2}] [expr {$s * ($y - 3.7)}]
 
     # bleed along the edge: vss end on the ring, xl end down to the plate
-    place_cell iq_limiter_bleed 90 [expr {$ring_x / 2.0}] [expr {$s * $bleed_y}]
-    rect m1 0.8 [expr {$s * $ring_y}] 1.2 [expr {$s * ($bleed_y + 0.125)}]
-    set tie [expr {$ring_x - 1.1}]
+    set bleed_x [expr {$ring_x / 2.0}]
+    place_cell iq_limiter_bleed 90 $bleed_x [expr {$s * $bleed_y}]
+    rect m1 [expr {$bleed_x - 11.15}] [expr {$s * $ring_y}] [expr {$bleed_x - 10.75}] [expr {$s * ($bleed_y + 0.125)}]
+    set tie [expr {$bleed_x + 10.85}]
     stack $tie [expr {$s * $bleed_y}] 1 3
     rect m3 [expr {$tie - 0.2}] [expr {$s * 8.0}] [expr {$tie + 0.2}] [expr {$s * $bleed_y}]
 

@@ -5,16 +5,17 @@
 * pre-amplifier
 * Small gates keep the filter's load light. Its gain lets the limiting pair
 * switch the quads from an LO 6 dB below nominal.
-xp1 pre_n in_p ptail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-* 0.15 mA a side, gain about 3; 2 um fingers, so each half of the
-* cross-quad shares its drain between two fingers
-xp2 pre_p in_n ptail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-xpt ptail ibias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-* 3 bias units, 0.3 mA, in two long fingers: every extracted finger is a
+xp1 pre_n in_p ptail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+* 0.2 mA a side, gain about 3.5 (8 um gave 3, with 0.79 V of Vgs at ss_cold);
+* 2 um fingers, so each quarter of the cross-quad shares its drains
+xp2 pre_p in_n ptail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xpt ptail ibias vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+* 4 bias units, 0.4 mA, in two long fingers: every extracted finger is a
 * device in each whole-channel run
-xrp_p vdd pre_p vss sky130_fd_pr__res_high_po w=0.69 l=3.13
-* 2 kohm, 0.3 V drop, so the limiting pair's gates sit where its load outputs do
-xrp_n vdd pre_n vss sky130_fd_pr__res_high_po w=0.69 l=3.13
+xrp_p vdd pre_p vss sky130_fd_pr__res_high_po w=0.69 l=2.07
+* 1.5 kohm, 0.3 V drop, so the limiting pair's gates sit where its load
+* outputs do; the pole is near 2.7 GHz on the pair's gates
+xrp_n vdd pre_n vss sky130_fd_pr__res_high_po w=0.69 l=2.07
 
 * limiting pair
 xm1 out_n pre_p tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74

@@ -42,11 +42,12 @@ xm2 out_p in_n tail_n vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 a
 xmt_p tail_p ibias vss vss sky130_fd_pr__nfet_01v8 w=104 l=0.5 nf=26 ad=15.08 as=16.24 pd=111.5 ps=120.1
 * 13 bias units, 1.3 mA per side
 xmt_n tail_n ibias vss vss sky130_fd_pr__nfet_01v8 w=104 l=0.5 nf=26 ad=15.08 as=16.24 pd=111.5 ps=120.1
-xrd1 tail_p tail_n vss sky130_fd_pr__res_high_po w=1.41 l=1.07
-xrd2 tail_p tail_n vss sky130_fd_pr__res_high_po w=1.41 l=1.07
-* 2 x 524 ohm, 262 ohm: up to 6 deg of I/Q error at +6 dBm against 8 at
-* 196 ohm (input-chain bench, ss_cold, 0.55 GHz), and 2 dB more filter
-* output at -6 dBm than 393 ohm
+xrd1 tail_p tail_n vss sky130_fd_pr__res_high_po w=1.41 l=0.5
+xrd2 tail_p tail_n vss sky130_fd_pr__res_high_po w=1.41 l=0.5
+* 2 x 393 ohm, 196 ohm. Less degeneration lost the top of the LO range (the
+* first cut's 131 ohm gave up to 10 deg of I/Q error at +6 dBm with the
+* limiter's pre-amplifier); more lost its bottom (262 ohm left the quads
+* 150 mV at ss_hot, 2.6 GHz and -6 dBm with the drawn filter).
 
 * loads, 2 x 800 ohm per side
 xrl_p1 vdd out_p vss sky130_fd_pr__res_high_po w=1.41 l=2.27

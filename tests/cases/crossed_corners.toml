@@ -126,6 +126,13 @@ about = "I/Q phase error of the filter, less 90 deg, absolute, worst of the six 
 [[spec]]
 name = "am_pm"
 figure = "iq_limiter_drive.am_pm_deg_per_db"
-max = 0.9
+max = 0.6
 unit = "deg/dB"
 about = "Change of the limiter output's phase for 1 dB more input, at the filter's nominal level and 3.0 GHz"
+
+[[spec]]
+name = "iq_ratio"
+figure = "polyphase_iq.iq_ratio_db"
+max = 0.5
+unit = "dB"
+about = "Amplitude of Q against I in the filter, absolute, worst of the six band edges"
