@@ -10,8 +10,8 @@
 .include spice/phase_rotator.spice
 .include benches/fixture.inc
 
-* the LO's ramp, the channel's settling (fixture), two periods at 32 steps a period
-.csparam t_step = {t_lo/32}
+* the LO's ramp, the channel's settling (fixture), two periods at 24 steps a period
+.csparam t_step = {t_lo/24}
 .csparam t_stop = {startup_ns*1e-9 + t_ramp + 2*t_lo}
 
 * Steering of the axis under test. A group whose magnitude bit is set goes

@@ -7,8 +7,8 @@
 .include benches/fixture.inc
 .include build/steer_table.inc
 
-* the LO's ramp, the channel's settling (fixture), two periods at 32 steps a period
-.csparam t_step = {t_lo/32}
+* the LO's ramp, the channel's settling (fixture), two periods at 24 steps a period
+.csparam t_step = {t_lo/24}
 .csparam t_stop = {startup_ns*1e-9 + t_ramp + 2*t_lo}
 
 * Steering bits, set for each code from the register's table. Each state

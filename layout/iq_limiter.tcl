@@ -1,45 +1,52 @@
 # I/Q limiter: both pairs in one row along the axis, tails over it, loads on the right
 #
-#            rx_p along the top edge
-#          +-- tap ring ----------------------------------------------+
-#          | xmt/2                                                    |
-#          | xpt/2                                                    |
-#          |         P1  L2  L3  P4  X  rp_p  rl_p    cl_p            |
-#   in_p ->|                              cn_p  -> out_p              |
-#          |- - - - - - - - - - - - - - - - - - - - - - switch - - - -|
-#   in_n ->|                              cn_n  -> out_n              |
-#          |         P1' L2' L3' P4' X  rp_n  rl_n    cl_n            |
-#          | xpt/2                                                    |
-#          | xmt/2                                                    |
-#          +----------------------------------------------------------+
-#            rx_n along the bottom edge
+#                  cdeg_p over the top edge
+#                rx_p along the top edge
+#           +-- tap ring ----------------------------------------------+
+#           | xmt/2                                                    |
+#           | xpt_p                                                    |
+#           |         P1  L2  L3  P4  X  rp_p  rl_p    cl_p            |
+#      in_p |->                            cn_p  -> out_p              |
+#   rdeg - -|- - - - - - - - - - - - - - - - - - - - - - switch - - - -|
+#      in_n |->                            cn_n  -> out_n              |
+#           |         P1' L2' L3' P4' X  rp_n  rl_n    cl_n            |
+#           | xpt_n                                                    |
+#           | xmt/2                                                    |
+#           +----------------------------------------------------------+
+#                rx_n along the bottom edge
+#                  cdeg_n under the bottom edge
 #
 # The bottom half is the top half mirrored about the axis, with every p net
 # exchanged for its n net. Both cross-quads share one row in each half, the
 # pre-amplifier's units at the ends and the limiting pair's in the middle, so
 # each pre net joins a pre-amplifier drain to the gate beside it in one half
 # and crosses the axis once, between the limiting pair's gate heads, to the
-# same pair in the other half. The out nets cross at X, right of the row, and
-# the inputs on two risers at the left. These crossings are the only places
-# where the halves are not mirror images.
+# same pair in the other half. The out nets cross at X, right of the row, the
+# inputs on two risers at the left, and the two source nodes on two lines
+# outside the ring at the left, beside the degeneration resistor. These
+# crossings are the only places where the halves are not mirror images.
 #
-# Pre-amplifier units are four 2 um fingers, S D S D S, gate heads at the far
-# end and both drains led out at the axis end. Limiting units are two 6 um
-# fingers on one drain, gate heads at the axis end. The tail halves are long
-# fingers along x over each row, gated from ibias on the left. The out ports
-# sit on the m4 straps between the neutralising and third-band caps.
+# Pre-amplifier units are two 4 um fingers, S D S, gate heads at the far end
+# and the drain led out at the axis end. Limiting units are two 6 um fingers
+# on one drain, gate heads at the axis end. The tails are long fingers along
+# x over each row, gated from ibias on the left. The near unit's sources go to
+# this half's tail finger, which is this half's source node, and on up on m4
+# to the top plate of this half's degeneration cap. The far unit belongs to
+# the other source node and goes up on m3 to the same cap's bottom plate. The
+# out ports sit on the m4 straps between the neutralising and third-band caps.
 
 # plan (um): x from the ring's left side; y for the top half
 set head_y 0.95              ;# limiting gate heads, pre links
-set pre_origin 2.38          ;# pre-amplifier unit, diffusion 1.225 to 3.225
+set pre_origin 3.38          ;# pre-amplifier unit, diffusion 1.225 to 5.225
 set lim_origin 4.07          ;# limiting unit, diffusion 1.225 to 7.225
-set pre_head_y 3.5
-set pre_bar_y 3.95           ;# pre-amplifier sources, over the heads
+set pre_head_y 5.5
+set pre_bar_y 5.95           ;# pre-amplifier sources, over the heads
 set lim_bar_y 7.45           ;# limiting sources, past the far end
 set other_y 1.8              ;# m2 drain track of the other half's out net
 set own_y 2.75               ;# m3 drain track of this half's out net
-set near_y 3.5               ;# input to the unit at this end of the row
-set far_y 4.5                ;# input to the unit at the far end
+set near_y 5.5               ;# input to the unit at this end of the row
+set far_y 6.8                ;# input to the unit at the far end
+set riser_y 7.7              ;# far unit's source, m2 to m3
 set pre_x {3.78 8.98}
 set lim_x {5.66 7.10}
 set mid_x 6.38
@@ -48,11 +55,10 @@ set in_x {0.95 2.45}         ;# in_p, in_n risers
 set out_x {10.51 11.41}      ;# out_p, out_n links across the axis
 set vdd_x 16.76              ;# vdd across the axis
 set vdd_y 6.5                ;# vdd along both loads' far ends
-set ptail_x 2.9              ;# ptail across the axis
 set tail_x 25.06             ;# tail across the axis
 
 # tails (um): fingers along x, heads at x = 0.9
-set ptail_at {9.205 9.44}    ;# ptail strip 9.045, vss 9.835
+set ptail_at {9.205 9.44}    ;# source node strip 9.045, vss 9.835
 set tail_at {11.205 11.185}  ;# vss 10.395 and 11.975, tail 11.185
 set ring_x 25.66
 set ring_y 12.9
@@ -65,6 +71,15 @@ set cn_at {15.11 1.7}
 set cl_at {21.31 5.13}
 set switch_x 20.66
 set cap_offset 0.73          ;# the generator puts the cap this far left of the origin
+
+# Degeneration (um): cap by the centre of its top plate, which starts at
+# cdeg_edge, past the bleed, because no poly, li or m1 edge may lie under a
+# MIM. Source lines and resistor left of the ring.
+set cdeg_edge 14.6
+set cdeg_at [list 4.0 [expr {$cdeg_edge + 7.8}]]
+set line_x {-1.5 -3.7}       ;# inner, outer
+set rdeg_x -2.6
+set rdeg_head 2.15
 
 proc snap5 {v} { return [expr {round($v * 200) / 200.0}] }
 
@@ -135,7 +150,7 @@ drc off
 
 # devices
 
-draw_device iq_limiter_input nfet_01v8_lvt {w 2 l 0.15 nf 1 guard 0 botc 0 viagate 0 viadrn +10 viasrc -50}
+draw_device iq_limiter_input nfet_01v8_lvt {w 4 l 0.15 nf 1 guard 0 botc 0 viagate 0 viadrn +10 viasrc -50}
 draw_device iq_limiter_finger nfet_01v8_lvt {w 6 l 0.15 nf 1 guard 0 topc 0 viadrn +50 viasrc -50}
 draw_device iq_limiter_sw nfet_01v8 {w 4 l 0.15 nf 1 guard 0 botc 0}
 draw_device iq_limiter_ptail nfet_01v8 {w 16 l 0.5 nf 1 guard 0 botc 0}
@@ -143,6 +158,7 @@ draw_device iq_limiter_tail nfet_01v8 {w 20 l 0.5 nf 2 guard 0 botc 0}
 draw_device iq_limiter_rp res_high_po_0p69 {l 2.07 guard 0}
 draw_device iq_limiter_rl res_high_po_1p41 {l 1.40 guard 0}
 draw_device iq_limiter_bleed res_high_po_0p35 {l 19.1 guard 0}
+draw_device iq_limiter_rdeg res_high_po_0p69 {l 2.3 guard 0}
 
 # Two fingers on one drain. At l = 0.15 the generator alternates the gate
 # contacts of a two-finger device between its ends, so each unit is two
@@ -154,19 +170,16 @@ rect poly -0.06 -3.285 0.06 -2.955
 rect li -0.06 -3.205 0.06 -3.035
 rect m1 -0.08 -3.235 0.08 -3.005
 
-# Pre-amplifier unit, S D S D S. The heads carry no metal of their own: one
-# contact over the left drain leaves room for the source strips to pass them
-# on m1.
+# Pre-amplifier unit, S D S. The heads carry no metal of their own: one
+# contact over the drain leaves room for the source strips to pass them on m1.
 load iq_limiter_input_unit
-foreach x {-0.66 -0.22 0.22 0.66} orient {h 0 h 0} {
+foreach x {-0.22 0.22} orient {h 0} {
     place_cell iq_limiter_input $orient $x 0
 }
-foreach x {-0.44 0 0.44} {
-    rect poly [expr {$x - 0.06}] 0.955 [expr {$x + 0.06}] 1.285
-}
-rect li -0.66 1.035 0.66 1.205
-patch mcon -0.44 1.12 0.17 0.17
-patch m1 -0.44 1.12 0.29 0.23
+rect poly -0.06 1.955 0.06 2.285
+rect li -0.22 2.035 0.22 2.205
+patch mcon 0 2.12 0.17 0.17
+patch m1 0 2.12 0.29 0.23
 
 # third-band switches along x on a shared vss strip, heads joined on the left
 load iq_limiter_switch
@@ -180,20 +193,24 @@ rect m1 -2.235 -0.08 -2.005 0.08
 # MIM. It is erased: both plates here are reached on m3 and m4 directly.
 # Magic takes m4 over the top plate for wiring to the bottom plate, though
 # the plate shields it, so the top plate keeps only its left-hand contacts.
-foreach {cell side keep} {iq_limiter_cn 1.7 -0.9 iq_limiter_cl 7.56 -3.5} {
+# The degeneration caps keep every contact: their m4 only adds to the cap
+# between the two source nodes.
+foreach {cell side keep} {iq_limiter_cn 1.7 -0.9 iq_limiter_cl 7.56 -3.5 iq_limiter_cdeg 15.6 {}} {
     draw_device $cell cap_mim_m3_1 [list w $side l $side]
     box values [snap5 [expr {$side / 2 - 0.53}]]um -10um 10um 10um
     erase
-    box values ${keep}um -10um 10um 10um
-    erase m4
-    erase via3
+    if {$keep ne ""} {
+        box values ${keep}um -10um 10um 10um
+        erase m4
+        erase via3
+    }
 }
 
 # one half: s = 1 for the top (p nets), -1 for the bottom (n nets)
 proc half {s in out} {
     global head_y pre_origin lim_origin pre_head_y pre_bar_y lim_bar_y other_y own_y near_y far_y \
-        pre_x lim_x mid_x ibias_x in_x out_x vdd_x vdd_y tail_x ptail_at tail_at ring_x ring_y \
-        bleed_y rp_at rl_at cn_at cl_at switch_x cap_offset
+        riser_y pre_x lim_x mid_x ibias_x in_x out_x vdd_x vdd_y tail_x ptail_at tail_at ring_x ring_y \
+        bleed_y rp_at rl_at cn_at cl_at switch_x cap_offset cdeg_at cdeg_edge
     set orient [expr {$s > 0 ? "0" : "v"}]
     set along [expr {$s > 0 ? "270" : "270v"}]
     lassign $pre_x near far
@@ -209,24 +226,38 @@ proc half {s in out} {
     }
 
     # pre links along the heads; this half's goes on to its load
-    foreach from [list [expr {$near - 0.44}] $right] to [list $left [lindex $rp_at 0]] unit [list $near $far] {
-        foreach drain [list [expr {$unit - 0.44}] [expr {$unit + 0.44}]] {
-            rect m1 [expr {$drain - 0.115}] [expr {$s * ($head_y - 0.115)}] [expr {$drain + 0.115}] [expr {$s * 1.45}]
-        }
+    foreach from [list $near $right] to [list $left [lindex $rp_at 0]] unit [list $near $far] {
+        rect m1 [expr {$unit - 0.115}] [expr {$s * ($head_y - 0.115)}] [expr {$unit + 0.115}] [expr {$s * 1.45}]
         rect m1 [expr {$from - 0.115}] [expr {$s * ($head_y - 0.115)}] $to [expr {$s * ($head_y + 0.115)}]
     }
 
-    # Pre-amplifier sources: m1 past the heads to a bar, one riser to ptail.
+    # Pre-amplifier sources: m1 past the heads to a bar, a riser on the right.
     # The riser's via sits above the bar to clear the input's via on the head.
     foreach x [list $near $far] {
-        foreach side {-0.88 0 0.88} {
-            rect m1 [expr {$x + $side - 0.115}] [expr {$s * 2.1}] [expr {$x + $side + 0.115}] [expr {$s * ($pre_bar_y + 0.115)}]
+        foreach side {-0.44 0.44} {
+            rect m1 [expr {$x + $side - 0.115}] [expr {$s * 4.1}] [expr {$x + $side + 0.115}] [expr {$s * ($pre_bar_y + 0.115)}]
         }
-        rect m1 [expr {$x - 0.995}] [expr {$s * ($pre_bar_y - 0.115)}] [expr {$x + 0.995}] [expr {$s * ($pre_bar_y + 0.115)}]
-        strip_via $x [expr {$s * ($pre_bar_y + 0.25)}]
-        vwire m2 $x [expr {$s * ($pre_bar_y + 0.25)}] [expr {$s * ([lindex $ptail_at 1] - 0.395)}]
-        strip_via $x [expr {$s * ([lindex $ptail_at 1] - 0.395)}]
+        rect m1 [expr {$x - 0.555}] [expr {$s * ($pre_bar_y - 0.115)}] [expr {$x + 0.555}] [expr {$s * ($pre_bar_y + 0.115)}]
+        strip_via [expr {$x + 0.44}] [expr {$s * ($pre_bar_y + 0.25)}]
     }
+
+    # near unit: up to this half's tail finger, and on m4 to the cap's top plate
+    set x [expr {$near + 0.44}]
+    set drain_y [expr {[lindex $ptail_at 1] - 0.395}]
+    vwire m2 $x [expr {$s * ($pre_bar_y + 0.25)}] [expr {$s * $drain_y}]
+    strip_via $x [expr {$s * $drain_y}]
+    stack $x [expr {$s * $drain_y}] 2 4
+    vwire m4 $x [expr {$s * $drain_y}] [expr {$s * ($cdeg_edge + 0.5)}] 0.3
+
+    # far unit: past the tails on m3 to the bottom plate
+    set x [expr {$far + 0.44}]
+    vwire m2 $x [expr {$s * ($pre_bar_y + 0.25)}] [expr {$s * $riser_y}]
+    stack $x [expr {$s * $riser_y}] 2 3
+    vwire m3 $x [expr {$s * $riser_y}] [expr {$s * ($cdeg_edge - 0.1)}] 0.3
+
+    # degeneration cap: top plate on this half's source node
+    lassign $cdeg_at x y
+    place_cell iq_limiter_cdeg $orient [expr {$x + $cap_offset}] [expr {$s * $y}]
 
     # limiting sources: m1 past the far end to a bar, one riser to tail
     foreach x [list [expr {$left - 0.44}] [expr {$left + 0.44}] [expr {$right - 0.44}] [expr {$right + 0.44}]] {
@@ -248,22 +279,20 @@ proc half {s in out} {
     stack $other_link [expr {$s * $other_y}] 2 3
 
     # Inputs from m4 risers, to the near unit on m2 and the far one on m4,
-    # each on the head contact over the unit's left drain. Both wires start
+    # each on the head contact over the unit's drain. Both wires start
     # at the outer riser, so in_n's run on past its own riser and the two
     # inputs carry the same metal.
     lassign $in_x in_near in_far
     if {$s < 0} { lassign $in_x in_far in_near }
     set outer [lindex $in_x 0]
-    set near_head [expr {$near - 0.44}]
-    set far_head [expr {$far - 0.44}]
-    strip_via $near_head [expr {$s * $pre_head_y}]
-    vwire m2 $near_head [expr {$s * $pre_head_y}] [expr {$s * $near_y}]
-    hwire m2 $outer $near_head [expr {$s * $near_y}]
+    strip_via $near [expr {$s * $pre_head_y}]
+    vwire m2 $near [expr {$s * $pre_head_y}] [expr {$s * $near_y}]
+    hwire m2 $outer $near [expr {$s * $near_y}]
     stack $in_near [expr {$s * $near_y}] 2 4
-    strip_stack $far_head [expr {$s * $pre_head_y}]
-    vwire m3 $far_head [expr {$s * $pre_head_y}] [expr {$s * $far_y}] 0.3
-    stack $far_head [expr {$s * $far_y}] 3 4
-    hwire m4 $outer $far_head [expr {$s * $far_y}] 0.3
+    strip_stack $far [expr {$s * $pre_head_y}]
+    vwire m3 $far [expr {$s * $pre_head_y}] [expr {$s * $far_y}] 0.3
+    stack $far [expr {$s * $far_y}] 3 4
+    hwire m4 $outer $far [expr {$s * $far_y}] 0.3
 
     # tails: gates on ibias at the left, vss strips to the ring on the right
     place_cell iq_limiter_ptail $along [lindex $ptail_at 0] [expr {$s * [lindex $ptail_at 1]}]
@@ -361,8 +390,36 @@ lassign $in_x in_p_x in_n_x
 vwire m4 $in_p_x -$far_y $near_y 0.3
 vwire m4 $in_n_x -$near_y $far_y 0.3
 
-# ptail and tail across the axis, ibias down the left
-vwire m1 $ptail_x -$pre_bar_y $pre_bar_y 0.23
+# Source nodes across the axis, each from the bottom plate of one cap to the
+# top plate of the other. The m3 line steps up to m4 1.65 um short of the
+# other cap, because unrelated m3 must keep 1.34 um from a MIM. The lines
+# swap sides at the axis, so that each node runs half its length on the
+# inner line, next to ibias and the ring, and ps_n hops over ps_p on m4
+# above the resistor.
+lassign $line_x inner outer
+set plate_y [expr {$cdeg_edge - 0.1}]
+set step_y [expr {$cdeg_edge - 1.65}]
+foreach y [list $step_y -$step_y] {
+    stack $inner $y 3 4
+    vwire m4 $inner $y [expr {$y > 0 ? $cdeg_edge + 0.5 : -$cdeg_edge - 0.5}] 0.3
+}
+vwire m3 $inner $step_y 0 0.3
+hwire m3 $inner $outer 0 0.3
+vwire m3 $outer 0 -$plate_y 0.3
+vwire m3 $outer $plate_y 0.75 0.3
+hwire m3 $outer $rdeg_x 0.75 0.3
+hwire m3 $rdeg_x $inner -0.75 0.3
+vwire m3 $inner -0.75 -$step_y 0.3
+stack $rdeg_x 0.75 3 4
+stack $rdeg_x -0.75 3 4
+vwire m4 $rdeg_x 0.75 -0.75 0.3
+place_cell iq_limiter_rdeg 0 $rdeg_x 0
+foreach y [list $rdeg_head -$rdeg_head] {
+    stack $rdeg_x $y 1 3
+    hwire m3 $rdeg_x $inner $y 0.3
+}
+
+# tail across the axis, ibias down the left
 vwire m2 $tail_x -[lindex $tail_at 1] [lindex $tail_at 1]
 vwire m1 $ibias_x -[expr {[lindex $tail_at 1] + 0.6}] [expr {[lindex $tail_at 1] + 0.6}] 0.26
 label_at ibias metal1 $ibias_x 0

@@ -5,13 +5,28 @@
 * pre-amplifier
 * Small gates keep the filter's load light. Its gain lets the limiting pair
 * switch the quads from an LO 6 dB below nominal.
-xp1 pre_n in_p ptail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
-* 0.2 mA a side, gain about 3.5 (8 um gave 3, with 0.79 V of Vgs at ss_cold);
-* 2 um fingers, so each quarter of the cross-quad shares its drains
-xp2 pre_p in_n ptail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
-xpt ptail ibias vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
-* 4 bias units, 0.4 mA, in two long fingers: every extracted finger is a
-* device in each whole-channel run
+xp1 pre_n in_p ps_p vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* 0.2 mA a side, gain about 3.5 at the LO; 4 um fingers, two to a quarter
+* of the cross-quad, so each quarter shares its drain
+xp2 pre_p in_n ps_n vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+
+* Split tails with capacitive degeneration. The chain is DC coupled, so at
+* DC the two stages would multiply the buffer's and their own offsets by
+* about 14 (190 mV at the gates in one mismatch sample), and that DC moves
+* when the LO arrives and limits, which the driver's band twins then
+* settle for over 10 ns. The resistor holds the DC gain near 1, and the
+* capacitors short it from about 100 MHz up.
+xpt_p ps_p ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 2 bias units a side, one 16 um finger each
+xpt_n ps_n ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrdeg ps_p ps_n vss sky130_fd_pr__res_high_po w=0.69 l=2.3
+* 1.6 kohm
+xcdeg_p ps_p ps_n sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+* two 0.5 pF halves, one each way round, so both sources carry the same
+* bottom plate
+xcdeg_n ps_n ps_p sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+
+* pre-amplifier loads
 xrp_p vdd pre_p vss sky130_fd_pr__res_high_po w=0.69 l=2.07
 * 1.5 kohm, 0.3 V drop, so the limiting pair's gates sit where its load
 * outputs do; the pole is near 2.7 GHz on the pair's gates

@@ -53,8 +53,10 @@ xcl1_ip_a s1_ip u1_ip sky130_fd_pr__cap_mim_m3_1 w=16.84 l=16.84
 xcl1_ip_b cm v1_ip sky130_fd_pr__cap_mim_m3_1 w=16.84 l=16.84
 xml1_ip u1_ip sel_lf v1_ip vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * A quarter of the low twin's width, because its junctions load the arm in
-* the high band. 170 ohm on is a fifth of the twin's impedance at 0.65 GHz,
-* and every arm sees the same, so the quadrature holds.
+* the high band. 170 ohm on is a fifth of the twin's impedance at 0.65 GHz.
+* A lossy coupling cap has no exact null of the negative sequence, so this
+* costs quadrature at the band's top edge: 0.86 deg at ss_hot, 0.75 GHz,
+* drawn (the filter's own bench), against none with ideal switches.
 xru1_ip u1_ip vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 xrv1_ip v1_ip vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 xcl1_qp_a s1_qp u1_qp sky130_fd_pr__cap_mim_m3_1 w=16.84 l=16.84
