@@ -28,13 +28,18 @@ cblk_p blk_p lo_p 20p
 cblk_n blk_n lo_n 20p
 
 * Start-up of a sweep or axis state after the ramp. The driver's offset and
-* the tails take about 1.5 ns to settle at ss_hot (2.0 ns is given in the low
-* band and 1.8 ns in the high band). In the third band the driver poles take
-* 0.5 ns each, and 2.5 ns left the band edges unsettled at ss_hot, so 3.5 ns.
+* the tails take about 1.5 ns to settle at ss_hot (1.8 ns is given in the high
+* band). In the low band a second harmonic of the output that decays with
+* about 1 ns after the ramp (since the limiter's pre-amplifier was
+* degenerated) beats into the measured periods: at ss_hot, 1.3 GHz the
+* phase moved up to 0.04 deg a period 1.6 to 2.5 ns after the ramp and
+* under 0.015 deg from 2.9 ns, so 3.0 ns. In the third band the driver
+* poles take 0.5 ns each, and 2.5 ns left the band edges unsettled at
+* ss_hot, so 3.5 ns.
 * An LO below 0 dBm leaves the driver's offset a swing of about 1 ns that
 * still moved the phase 0.05 deg a period 2 ns after the ramp (ss_hot,
 * 1.3 GHz, -6 dBm), so such a run waits 1 ns more.
-.param startup_ns = {(f_lo_ghz < 0.9 ? 3.5 : (f_lo_ghz > 2 ? 1.8 : 2.0)) + (lo_dbm < 0 ? 1.0 : 0)}
+.param startup_ns = {(f_lo_ghz < 0.9 ? 3.5 : (f_lo_ghz > 2 ? 1.8 : 3.0)) + (lo_dbm < 0 ? 1.0 : 0)}
 
 * reference current with 1 Mohm output resistance
 iref vdd iref dc 100u

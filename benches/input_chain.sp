@@ -5,7 +5,7 @@
 .param t_lo = {1/f_lo}
 .param band_high = {f_lo_ghz > 2 ? 1 : 0}
 .param band_third = {f_lo_ghz < 0.9 ? 1 : 0}
-.param startup_ns = {f_lo_ghz < 0.9 ? 3.5 : (f_lo_ghz > 2 ? 1.8 : 2.0)}
+.param startup_ns = {f_lo_ghz < 0.9 ? 3.5 : (f_lo_ghz > 2 ? 1.8 : 3.0)}
 .param t_start = {2*t_lo + ceil(startup_ns*1e-9/t_lo)*t_lo}
 .param t_stop = {t_start + 2*t_lo}
 

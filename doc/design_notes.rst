@@ -322,9 +322,13 @@ Third-band switches loaded the high band
    ramp). Switches of the low twins' width gave 2.81 deg, and of those the
    filter's matter most: halving them gave 2.63 deg, while leaving out the
    limiter's capacitors gave 2.71 and the driver's twins changed nothing.
-   The filter can take small switches, because its quadrature holds
-   whatever the twins' series resistance as long as every arm has the same.
-   The filter's third-band switches are now a quarter of the low twin's
+   The filter's switches matter most for the high band, so they are the
+   ones made small, at a price in the third band's quadrature that this
+   note first missed: a lossy coupling capacitor has no exact null of the
+   negative sequence, even with every arm the same. The drawn filter's own
+   bench reads 0.86 deg of I/Q error at ss_hot and 0.75 GHz (0.69 deg on
+   the schematic), against 0.07 deg or less in the other bands. The
+   filter's third-band switches are now a quarter of the low twin's
    width (170 ohm on, a fifth of the twin's impedance at 0.65 GHz), the
    limiter's are 4 um, and the driver's equal the low twins'. That gives
    2.53 deg and 637 mVpp at ss_hot, 2.6 GHz, and costs the third band
@@ -336,6 +340,137 @@ Band decode
    The band pins are decoded once, in ``band_decode``, by an inverter and a
    two-input NOR, and every band switch's gate is driven from a rail. The
    filter and the driver used to invert ``band`` themselves.
+
+I/Q path drawn and the LO drive range
+-------------------------------------
+
+Figures in this section come from `signoff sim` runs of the sweep (32
+states) and of the input-chain bench on the working tree between commits
+270ba14 and 6d22dc0, at the corner, band and LO level named. "Schematic"
+means the filter and the limiters as schematics; "drawn" means their
+extracted layouts, beside the interpolator and DAC arrays, which are drawn
+in every run here.
+
+A linear limiter hid the buffer's harmonic
+   Every figure before this step was taken at 0 dBm of available LO power.
+   At -6 dBm the chain as built left the quads 122 mV of gate drive at
+   ss_hot and 2.6 GHz and gave 3.98 deg RMS with 8 states off target
+   (3.29 deg at ff_cold), because its single limiting pair has a gain of
+   about 2.3 there and passes the LO level straight on. A pre-amplifier
+   ahead of the pair (8 um at 0.3 mA, 2 kohm) brought 350 to 650 mV to
+   the gates, but the input chain's I/Q error then grew with the LO: 0.4
+   to 2.1 deg at 0 dBm and up to 10.6 deg at +6 dBm (ss_cold, 0.55 GHz).
+   The buffer's third harmonic reaches I and Q through the filter with
+   different phases, and a limiter that limits acts on zero crossings,
+   which that harmonic moves differently on each axis. The near-linear
+   first limiter kept the fundamental's phase, which is why no earlier run
+   showed it. The buffer's degeneration sets the balance between the two
+   ends of the range, more of it keeping the buffer linear at +6 dBm and
+   less of it giving gain at -6 dBm.
+
+LO drive range, attempts
+   The target is every row of the specification and every third-band row
+   at every corner from -6 to +6 dBm.
+
+   1. Pre-amplifier of 8 um at 0.3 mA with the buffer at 393, 196 and
+      262 ohm, filter and limiters schematic. 262 ohm balanced the two
+      ends: 2.68 deg at -6 dBm (ss_hot, 2.6 GHz) and 2.42 deg at +6 dBm
+      (ss_cold, 0.65 GHz), every state on target in all 36 runs of the
+      drive grid.
+   2. The same with both blocks drawn (first cuts): 4.24 deg and 24 states
+      on target at ss_hot, 2.6 GHz, -6 dBm, with 103 mV at the gates. The
+      drawn filter lost 4.1 dB more than its schematic at 3.0 GHz and the
+      drawn limiter 23% of its output (next two notes). With both redrawn
+      it was 3.88 deg and 28 states at 262 ohm and 3.59 deg at 196 ohm.
+   3. Pre-amplifier of 16 um at 0.4 mA with 1.5 kohm loads (gain 3.5
+      against 3.1, and 0.57 V on its tail node at tt) and the buffer at
+      196 ohm, everything drawn: 3.27 deg at ss_hot, 2.6 GHz, -6 dBm, with
+      169 mV at the gates, and 2.74 deg (3.16 deg for sign(out)) at ff_cold,
+      0.65 GHz, +6 dBm. This is the design. `make drive` has its whole grid
+      (README).
+
+The drawn filter's internal nodes
+   The first drawing ran each link on a full-height m3 track between vss
+   shields 0.6 um away and each stage's output node on an m4 bus along
+   its row. Extracted, every s1 and s2 node carried 33 and 32 fF to vss,
+   against 145 and 83 fF of coupling capacitance in the high band, and the
+   filter lost 4.1 dB more than its schematic at 3.0 GHz (AC bench, tt).
+   The second drawing joins each node through the caps' own top plates,
+   keeps the tracks at 0.5 um with 2 um to the shields and cuts them to the
+   span they need, which brought s1 and s2 to 20 and 21 fF and the extra
+   loss to 3.4 dB. The rest is not wiring. The MIM bottom plates on the
+   twins' switch nodes (2 to 11 fF each) load every node through the off
+   twins in the high band, and the equal-length tracks cost about 8 fF a
+   node, so the schematic, which has neither, overstates the high band's
+   filter output by about 3 dB. The pre-amplifier pays for it.
+
+The drawn limiter: fingers are devices
+   Magic extracts every finger as its own transistor, and every
+   whole-channel transient evaluates each of them. The first drawing of the
+   limiter followed the schematic's 20 and 6 tail fingers, 40 transistors
+   a limiter, and made the channel's transient analysis 20% slower at tt
+   and 1.3 GHz. The
+   tails are now four 20 um and two 16 um fingers, which moves their
+   current 2% against the bias unit's 4 um fingers. The first drawing also
+   lost 23% of the limiter's output at 3.0 GHz (288 against 373 mV at
+   ss_hot, limiter bench), mostly from the pre-amplifier's outer drain
+   strips and 8.5 fF of wiring on its outputs. Shared drains (2 um
+   fingers) and a row order that keeps the pre nets short bring the loss
+   to 13 to 19%, all of it wiring.
+
+Start-up below 0 dBm
+   With a weak LO the driver's output offset after the LO ramp decays with
+   about 1 ns and moved the phase 0.05 deg a period 2.0 ns after the ramp
+   (ss_hot, 1.3 GHz, -6 dBm, first pre-amplifier, buffer at 393 ohm,
+   schematic blocks), over the settled bound of 0.038 deg. With 3 and with
+   10 ns the 32-state figure was the same, 1.32 deg. A run below
+   0 dBm now waits 1.0 ns more; CI runs at 0 dBm and is unchanged. The
+   review of the change found the same decay at 0 dBm on a reduced channel
+   (0.047 deg with the drawn blocks); the channel itself gives 0.87 deg at
+   ss_hot, 1.3 GHz, 0 dBm with every state inside the bound.
+
+The pre-amplifier's DC gain moved the output when the LO arrived
+   The first CI-like run of the design above (signoff run of the channel's
+   configuration alone, commit 6d22dc0) refused 9 of the 20 mismatch runs
+   of the adjacent-step row as unsettled: at 2.6 GHz a state's phase still
+   moved up to 0.064 deg a period 1.8 ns after the ramp, against a bound
+   of 0.019 deg, and 0.044 deg at 1.3 GHz against 0.038. In the worst
+   sample the I gates sat 189 mV apart at the operating point and 131 mV
+   once the LO limited. The chain is DC coupled, and the pre-amplifier
+   and the limiting pair multiplied the buffer's offset (which reaches I
+   through the filter's resistors and not Q) and their own by about 14.
+   When the LO arrives and the stages limit, that DC steps, the step
+   reaches the driver's input, and the driver's band twins, whose switch
+   nodes sit on 20 kohm behind 0.56 and 0.9 pF, take it back over 10 to
+   20 ns. A 10 ns start-up showed the drift going on (0.12 deg over
+   11 ns). Smaller decoupling on the bias lines changed nothing, and a
+   lower bleed on the driver's twins made it worse. The pre-amplifier now
+   has split tails with 1.6 kohm between its sources and 1 pF across it,
+   which holds its DC gain near 1 and leaves its gain at the LO within a
+   few percent. All 20 mismatch runs then settle (`signoff sim` of the
+   sweep at tt with the limiter as schematic, working tree between 6d22dc0
+   and the commit that draws the change).
+
+The operating point never converged directly
+   Each sweep state's operating point took 268 Newton iterations, 0.7 s of
+   a 3 s state: the direct solve never converges on the channel (not in
+   400 iterations either), and dynamic gmin stepping then does in about
+   170. Skipping the direct solve (`noopiter`) gives the same states to
+   the last digit and takes 11% off a sweep run (ss_hot, 1.3 GHz). With
+   every node set from a solved state the direct solve converges in 7
+   iterations, but the states differ, so that is not used.
+
+Sweep at 24 steps a period
+   With both blocks drawn the channel's configuration alone took 174
+   CPU-minutes (signoff run at 16 jobs, commit 6d22dc0), which left no room
+   under CI's 180 for the build and the drawn blocks. The sweep and axis
+   decks now step at a 24th of a period, about 11% less CPU a sweep run.
+   Against a 32nd, at every corner in all three bands, the RMS phase error
+   moved by at most 0.04 deg, the phase of sign(out) by 0.06 deg, the
+   amplitude by 0.002 dB and the smallest swing by 6 mV (ff_cold, 1.3 GHz
+   and ss_hot, 2.6 GHz the largest). The pre-amplifier's pair went from
+   2 um to 4 um fingers, which takes 16 extracted transistors out of every
+   whole-channel run.
 
 Update register and its routed timing
 -------------------------------------

@@ -443,9 +443,15 @@ from the first reading and rows 35 to 39 from the second.
      - moderate
      - A filter mirrored about both axes cannot give I and Q the same links,
        because each capacitor goes to the arm 90 deg behind it.
-     - For the drawn filter in the next step: arms in rotational order with
-       links of equal length, mirrored only p to n.
-     - not built yet (the filter is schematic)
+     - The drawn filter has one arm cell placed four times by pure
+       translation in ring order ip, qp, in, qn, with no mirror, and each
+       link runs on a track that spans the whole stack, so the link that
+       wraps from qn to ip is as long as the others. Extracted, each node
+       is within 0.06 fF of its three sister nodes.
+     - polyphase iq_phase_error and iq_phase_error_mismatch (0.86 deg at
+       ss_hot, 0.75 GHz, and 0.79 deg mean plus 3 sigma at tt, in the
+       clean-clone run of the README); every whole-channel bench simulates
+       the drawn filter
    * - 39
      - moderate
      - The limiter loads were not band-switched, so at 0.55 GHz the quads'
@@ -453,3 +459,85 @@ from the first reading and rows 35 to 39 from the second.
      - In the third band 120 fF joins each limiter output, which halves the
        load pole, and both driver poles double their low-band capacitance.
      - switch_phase_rms_lf at every corner; `make bands` at 0.55 GHz
+
+Review of the I/Q path drawn and the LO drive range
+---------------------------------------------------
+
+The revision that draws the filter and the limiters and gives the limiter a
+pre-amplifier and the buffer more degeneration, so that the channel holds
+its rows from -6 to +6 dBm of LO, was read by one reviewer who had only the
+specification, the plan and the revision. The reviewer worked cases with
+decks of its own (a reduced channel with ideal tail currents, the input
+chain, the filter's AC response and the limiter alone, with the extracted
+netlists that signoff simulates) and ran none of the project's benches.
+Five faults held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 40 30 27
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Covered by
+   * - 40
+     - serious
+     - The drawn filter lost 1.0 dB more than its schematic at 0.55 GHz
+       and 4.2 dB at 3.0 GHz (ss_hot), from 34 and 32 fF to vss on every
+       s1 and s2 node and the bottom plates on the twins' switch nodes. At
+       ss_hot, 2.6 GHz and -6 dBm the quads then saw 122 mV, and the
+       reduced channel gave 4.32 deg with 24 states on target.
+     - The filter was redrawn with lighter internal nodes (20 and 21 fF,
+       3.4 dB of extra loss at 3.0 GHz; the rest is the MIM bottom plates
+       and the equal-length tracks), the limiter's pre-amplifier went to
+       16 um at 0.4 mA with 1.5 kohm loads, and the buffer to 196 ohm.
+       Everything drawn, the same case reads 3.27 deg with every state on
+       target (design notes). The filter's Q/I ratio is now a row; its
+       gain is printed by its bench at every band edge.
+     - `make drive` with every block drawn (README); polyphase iq_ratio
+   * - 41
+     - moderate
+     - The revision counted 10 new MOS, but the benches simulate extracted
+       netlists, where every finger is a device: 40 in each drawn limiter
+       and 44 in the filter, about 30% more time in every whole-channel
+       run and about 210 CPU-minutes for CI.
+     - The limiter's tails are drawn as few long fingers (32 transistors a
+       limiter with the wider pre-amplifier), and the channel benches skip
+       the operating point's direct Newton solve, which never converges
+       (11% less a sweep run, the same states). The CPU of the clean-clone
+       run is recorded.
+     - README (CPU time of the clean-clone run)
+   * - 42
+     - moderate
+     - On the reduced channel the driver's offset after the LO ramp still
+       moved the phase 0.047 deg a period at ss_hot, 1.3 GHz and 0 dBm with
+       the drawn blocks, over the 0.038 deg bound, where the revision
+       added start-up only below 0 dBm.
+     - The channel without mismatch settled inside the bound there (0.87
+       deg, every state accepted), but 9 of the 20 mismatch runs did not:
+       the DC-coupled pre-amplifier and limiting pair multiplied offsets by
+       about 14, and that DC stepped when the LO arrived and settled through
+       the driver's band twins over 10 to 20 ns. The pre-amplifier now has
+       capacitive degeneration (DC gain near 1), and every mismatch run
+       settles with the start-up unchanged (design notes). The extra 1 ns
+       stays for runs below 0 dBm.
+     - the settled check on every sweep state of CI (20 mismatch runs) and
+       of `make drive`
+   * - 43
+     - minor
+     - The pre-amplifier's stated figures were wrong: gain 3.1, not about
+       5; its tail node 0.29 V at ss_cold, not 0.55 V; 0.277 mA, not
+       0.3 mA.
+     - The pre-amplifier was resized (16 um, 0.4 mA, 1.5 kohm: gain 3.5,
+       tail node 0.57 V at tt) and its comments give measured figures.
+     - limiter bench gate_swing_mv; input-chain bench lim_tail_mv
+   * - 44
+     - minor
+     - The AM-PM limit rested on the filter's 0.32 dB Q/I ratio, which no
+       row held, and the block configurations left out ss_cold, where
+       AM-PM is highest.
+     - The filter has a Q/I ratio row of 0.5 dB and the AM-PM limit is
+       derived from it (0.6 deg/dB); both configurations run ss_cold, and
+       the limiter's bench drives it at the drawn filter's own level.
+     - polyphase iq_ratio; iq_limiter am_pm at four corners
