@@ -101,11 +101,12 @@ logic:
 script-tests:
 	python3 -m pytest -q tests
 
-# signoff shares its cores among the planted faults, so at one job a core
-# their runs queue behind each other. Twice the cores lets them all start
-# together. The configurations run side by side, each into its own log, and
-# the logs are printed in order once every run has ended.
-SIGNOFF_JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
+# One job a core. Sixteen ngspice runs on eight cores took 12% more CPU
+# each than eight, and every planted fault is now a single run, so they
+# start together at one job a core. The configurations run side by side,
+# each into its own log, and the logs are printed in order once every run
+# has ended.
+SIGNOFF_JOBS ?= $(shell nproc)
 
 signoff: build
 	@mkdir -p build/logs; status=0; pids=""; \

@@ -451,6 +451,20 @@ The pre-amplifier's DC gain moved the output when the LO arrived
    sweep at tt with the limiter as schematic, working tree between 6d22dc0
    and the commit that draws the change).
 
+A second harmonic beat into the low band's periods
+   With the degenerated pre-amplifier, the state at ss_hot and 1.3 GHz was
+   refused again (0.043 deg a period at 2.0 ns, 0.039 at 2.4 ns). Its
+   drift against start-up time swings with the LO's own period, between
+   +0.039 and -0.031 deg from 1.6 to 2.5 ns and within 0.015 deg from
+   2.9 ns: a second harmonic of the output that decays over about 1 ns
+   beats into the two measured periods. Steps of a 32nd and a 48th of a
+   period gave the same curve, so it is not numerical, and changing the
+   degeneration's resistor or capacitors by a factor of two, or leaving
+   out the neutralising capacitors, moved it by less than 0.01 deg. The
+   low band now measures 3.0 ns after the ramp; the high band and the
+   third band settled at their old start-up in every run of `make drive`
+   and of the 20 mismatch runs.
+
 The operating point never converged directly
    Each sweep state's operating point took 268 Newton iterations, 0.7 s of
    a 3 s state: the direct solve never converges on the channel (not in
