@@ -165,24 +165,27 @@ Results
 -------
 
 Every figure below comes from one run, `.ci/run` in a clean clone of commit
-4760ba4 (28 min 43 s on 8 cores), unless its table names another. The
-whole channel runs with every analog block as transistors. The interpolator
-and both DAC unit arrays are their extracted layouts (capacitance only), and
-the other blocks are schematics with estimated route loads, which signoff
-prints as "on the schematic". Model figures come from the real-number model
-fed by block benches of the same corner and band, in the same run.
+36a7375 (22 min 9 s on 8 cores), unless its table or paragraph names
+another. The whole channel runs with every analog block as transistors. The
+polyphase filter, both limiters, the interpolator and both DAC unit arrays
+are their extracted layouts (capacitance only), and the LO buffer, bias,
+band decode, steering drivers and CML driver are schematics with estimated
+route loads, which signoff prints as "on the schematic". Model figures come
+from the real-number model fed by block benches of the same corner and
+band, in the same run.
 
 Each phase state is its own transient from its own operating point. The LO
 comes up as a cosine under a raised-cosine ramp of two whole periods, and
-two periods are measured 2.0 ns after the ramp in the low band, 1.8 ns in
-the high band and 3.5 ns in the third band, at 32 steps a period. A state
+two periods are measured 3.0 ns after the ramp in the low band, 1.8 ns in
+the high band and 3.5 ns in the third band, at 24 steps a period. A state
 whose output phase or mean moves between the two periods by more than would
-keep its phase within 0.1 deg of steady state is refused. At ss_hot the
-sweep with 10 ns after the ramp gave the same RMS phase errors within
-0.005 deg, and the same phase of sign(out) within 0.006 deg, in all three
-bands.
+keep its phase within 0.1 deg of steady state is refused. On the circuit
+before the limiter's pre-amplifier, the sweep at ss_hot with 10 ns after the
+ramp gave the same RMS phase errors within 0.005 deg, and the same phase of
+sign(out) within 0.006 deg, in all three bands (README). That comparison has
+not been repeated on the current circuit.
 
-.. list-table:: Transistors, every corner (extracted core, schematic elsewhere)
+.. list-table:: Transistors, every corner (extracted filter, limiters, interpolator and DAC arrays)
    :header-rows: 1
    :widths: 30 12 7 7 7 7 7 7 7 7
 
@@ -208,88 +211,90 @@ bands.
      - 32
    * - RMS phase error, I/Q correlation (deg)
      - 3.5
+     - 0.64
+     - 1.00
      - 0.87
-     - 1.76
-     - 1.20
-     - 2.54
-     - 0.91
-     - 1.49
-     - 0.68
-     - 1.10
+     - 1.72
+     - 0.85
+     - 1.08
+     - 0.73
+     - 0.46
    * - RMS phase error of sign(out) (deg)
      - 3.5 (project)
-     - 1.28
-     - 1.88
-     - 1.61
-     - 2.61
-     - 1.34
-     - 1.61
-     - 1.25
-     - 1.21
+     - 1.09
+     - 1.14
+     - 1.33
+     - 1.85
+     - 1.27
+     - 1.17
+     - 1.29
+     - 0.55
    * - RMS amplitude variation (dB)
      - 0.8
-     - 0.11
-     - 0.10
-     - 0.17
-     - 0.19
-     - 0.11
-     - 0.08
      - 0.09
      - 0.07
+     - 0.16
+     - 0.15
+     - 0.09
+     - 0.06
+     - 0.09
+     - 0.06
    * - Smallest swing (mVpp)
      - 400 at ss
-     - 837
-     - 780
-     - 728
-     - 637
-     - 841
-     - 797
-     - 803
-     - 757
+     - 870
+     - 819
+     - 796
+     - 725
+     - 874
+     - 821
+     - 816
+     - 773
    * - Settling to 2 deg (ns)
      - 20
-     - 2.36
-     - 1.83
-     - 3.33
+     - 2.12
+     - 1.86
+     - 3.28
      - 3.16
      - 2.51
-     - 2.15
-     - 1.74
-     - 1.28
-   * - Largest excursion outside the update arc (deg)
+     - 2.12
+     - 1.64
+     - 1.26
+   * - Largest excursion outside the update arc, at one point of the LO cycle (deg)
      - 11.25 (project)
-     - 2.37
-     - 5.57
-     - 3.25
-     - **14.16**
-     - 5.58
-     - 10.02
-     - 7.49
-     - 2.49
+     - 3.18
+     - 3.61
+     - 4.92
+     - 6.17
+     - 4.39
+     - 7.86
+     - 4.28
+     - 2.85
    * - Lowest DAC unit node in updates (mV)
      - 170 (project)
-     - 619
+     - 618
      - 619
      - 372
-     - 373
+     - 372
      - 380
      - 380
-     - 875
-     - 875
+     - 867
+     - 870
 
 The swing at tt and ff_cold is from the same run's sweep, where no row
-holds it. The supply current of the largest state is 11.74 mA at tt and
+holds it. The supply current of the largest state is 12.78 mA at tt and
 2.6 GHz (limit 13 mA). The worst adjacent step, as mean plus 3 sigma of the
-10-sample mismatch run at tt, is 1.94 deg at 1.3 GHz and 2.49 deg at 2.6 GHz
-(limit 6). Both stretch limits of 2 deg are missed at ss_hot, 2.6 GHz alone.
-The excursion is missed at ss_hot, 2.6 GHz (see Settling), and stands in
-signoff/pending.
+10-sample mismatch run at tt, is 1.95 deg at 1.3 GHz and 2.34 deg at 2.6 GHz
+(limit 6). Both stretch limits of 2 deg are met at every corner and band,
+with the least margin at ss_hot, 2.6 GHz (1.72 and 1.85 deg). The
+project's excursion row is met at the settle bench's one point of the LO
+cycle. At other points the excursion exceeds 11.25 deg at ss_hot and
+ss_cold, 1.3 GHz (see Settling), and that stands in signoff/pending.
 
 Third band
 ~~~~~~~~~~
 
 The third band's project rows hold the specification's limits at 0.65 GHz,
-in the same run except where marked.
+in the same run. CI runs the third band's settling at tt and ss_hot only.
 
 .. list-table::
    :header-rows: 1
@@ -308,40 +313,41 @@ in the same run except where marked.
      - 32
    * - RMS phase error, I/Q correlation (deg)
      - 3.5
-     - 0.86
-     - 1.08
-     - 0.86
-     - 0.99
+     - 0.75
+     - 0.67
+     - 0.80
+     - 1.13
    * - RMS phase error of sign(out) (deg)
      - 3.5
-     - 1.51
-     - 1.64
+     - 1.48
+     - 1.46
      - 1.47
-     - 1.74
+     - 1.92
    * - RMS amplitude variation (dB)
      - 0.8
-     - 0.10
+     - 0.09
      - 0.15
-     - 0.11
+     - 0.10
      - 0.10
    * - Smallest swing (mVpp)
      - 400 at ss
-     - 874
-     - 771
-     - 873
-     - 822
+     - 893
+     - 827
+     - 893
+     - 829
    * - Settling to 2 deg (ns)
      - 20
-     - 3.28
-     - 4.53
-     - 3.76 (make bands)
-     - 2.89 (make bands)
+     - 3.37
+     - 4.43
+     - not in CI
+     - not in CI
 
-The third band's mismatch run and model are `make third-band` (commit
-c10142b). At 0.65 GHz and tt the worst adjacent step is 1.59 deg as mean
-plus 3 sigma of ten samples, and the model agrees with the transistors
-within 0.54 deg at every corner (worst at ff_cold) with a worst peak to null
-of 37.6 dB (ss_hot).
+The third band's mismatch run and model are `make third-band`, which has
+not been run on the current circuit. On the circuit before the limiter's
+pre-amplifier and the drawn filter and limiters (commit c10142b) the worst
+adjacent step at 0.65 GHz and tt was 1.59 deg as mean plus 3 sigma of ten
+samples, and the model agreed with the transistors within 0.54 deg at every
+corner (worst at ff_cold), with a worst peak to null of 37.6 dB (ss_hot).
 
 .. figure:: states.png
 
@@ -350,8 +356,7 @@ of 37.6 dB (ss_hot).
 Mismatch
 ~~~~~~~~
 
-Ten fixed-seed mismatch samples at tt, same run (the third band's from
-`make third-band` on commit c10142b):
+Ten fixed-seed mismatch samples at tt, same run:
 
 .. list-table::
    :header-rows: 1
@@ -362,31 +367,31 @@ Ten fixed-seed mismatch samples at tt, same run (the third band's from
      - Smallest swing (mVpp)
      - Worst adjacent step, mean plus 3 sigma (deg)
    * - 1.3 GHz
-     - 0.81 to 0.98
-     - 1.14 to 1.30
-     - 735
-     - 1.94
+     - 0.62 to 0.77
+     - 1.03 to 1.16
+     - 773
+     - 1.95
    * - 2.6 GHz
-     - 1.65 to 1.86
-     - 1.73 to 1.93
-     - 652
-     - 2.49
-   * - 0.65 GHz
-     - 0.80 to 0.98
-     - 1.38 to 1.50
-     - 782
-     - 1.59
+     - 0.92 to 1.29
+     - 0.98 to 1.39
+     - 710
+     - 2.34
+
+CI runs no mismatch in the third band. `make third-band` runs it, and its
+last run is on the earlier circuit (above).
 
 Whole band
 ~~~~~~~~~~
 
 `make bands` sweeps all 32 states at every corner at both edges and the
-centre of each of the three bands, outside CI. Its low- and high-band points
-ran on commit 0d947b6, whose circuits and decks are those of commit
-4760ba4 below 0.9 GHz and above. Its third-band points ran again on commit
-c10142b, which gave the third band 3.5 ns after the LO ramp, because with
-2.5 ns three of them were refused as unsettled. Every row of the
-specification, and every third-band row, holds at every point.
+centre of each of the three bands, outside CI. The table is its run on the
+circuit before the limiter's pre-amplifier, the buffer's 196 ohm
+degeneration and the drawn filter and limiters, and it has not been run on
+the current circuit. Its low- and high-band points ran on commit 0d947b6 and
+its third-band points on commit c10142b, which gave the third band 3.5 ns
+after the LO ramp, because with 2.5 ns three of them were refused as
+unsettled. On that circuit every row of the specification, and every
+third-band row, held at every point.
 
 .. list-table::
    :header-rows: 1
@@ -443,21 +448,21 @@ specification, and every third-band row, holds at every point.
      - 1.67 / 1.78
 
 Each cell is the RMS phase error by I/Q correlation and of sign(out), in
-degrees. The weakest point is the high band's top edge at ss_hot (3.03 and
-3.06 deg, 463 mVpp), where the quads see 186 mV of gate drive. In the
-third band the weakest is the phase of sign(out) at 0.55 GHz and ff_cold
+degrees. The weakest point was the high band's top edge at ss_hot (3.03 and
+3.06 deg, 463 mVpp), where the quads saw 186 mV of gate drive. In the
+third band the weakest was the phase of sign(out) at 0.55 GHz and ff_cold
 (2.16 deg), and the smallest swing 637 mVpp (ss_hot, 0.75 GHz). The supply
-current of the largest state is 10.66 to 12.30 mA over the table.
+current of the largest state was 10.66 to 12.30 mA over the table.
 
 The same target runs the settle bench in the third band at the two corners
-that CI leaves out: 3.76 ns at ss_cold and 2.89 ns at ff_cold. At ff_cold
-the 31 to 9 update leaves its arc by 11.9 deg, over the project's 11.25,
-which no row holds in the third band.
+that CI leaves out. On the earlier circuit it gave 3.76 ns at ss_cold and
+2.89 ns at ff_cold, and at ff_cold the 31 to 9 update left its arc by
+11.9 deg, over the project's 11.25, which no row holds in the third band.
 
 .. figure:: bands.png
 
    RMS phase error over the three bands (solid: output, dashed: sign of
-   output).
+   output), from `make bands` on the earlier circuit.
 
 Settling
 ~~~~~~~~
@@ -467,18 +472,27 @@ with the register itself in the loop (Icarus through d_cosim), and delays
 each rising and falling edge of its 24 steering bits by that edge's
 clock-to-output arrival in the routed register at the slow corner. The same
 arrivals, spread over 0.21 ns, are used at every analog corner. Every update
-holds within 2 deg of its final phase after at most 3.33 ns in the low and
-high bands (ss_hot, 1.3 GHz) and 4.53 ns in the third band (ss_hot), and
-every settled phase is within half a step of its code.
+holds within 2 deg of its final phase after at most 3.28 ns in the
+low and high bands (ss_hot, 1.3 GHz) and 4.43 ns in the third band
+(ss_hot), and every settled phase is within half a step of its code.
 
-The 31 to 9 update leaves its arc by up to 14.16 deg (ss_hot, 2.6 GHz), and
-by at most 10.02 deg at the other corners and bands. The major carry 2 to 3
-(Q from 6 to 8, every group of Q moving) leaves it by at most 7.20 deg
-(ss_cold, 2.6 GHz). A binary DAC passes through any value between its old
-and new code while its groups cross, so no order of the groups bounds the
-excursion, and the design notes record the five attempts so far. The DAC
-unit nodes never fall below 0.372 V during the updates, so no group is ever
-left without a switch.
+At the bench's point of the LO cycle the 31 to 9 update leaves its arc by up
+to 7.86 deg (ss_cold, 2.6 GHz), and the major carry 2 to 3 (Q from 6 to 8,
+every group of Q moving) by at most 4.92 deg (ss_hot, 1.3 GHz). In the third
+band the worst is 5.60 deg (2 to 3 at ss_hot). These excursions are for one
+point of the LO cycle, because the settle bench's register clock divides the
+LO exactly (13 periods at 1.3 GHz, 26 at 2.6 GHz). In use the LO and the
+register clock are unrelated. At other points the same updates leave their
+arcs by more, and with the steering bits arriving together they exceed the
+project's 11.25 deg at ss_hot and ss_cold, 1.3 GHz (settle-bench runs
+outside CI with the sequence started 1/8, 1/4 and 3/8 of an LO period later,
+whose decks are not kept). No bench moves the updates over the LO cycle yet,
+so the project's excursion row is met as measured and the excursion over the
+LO cycle stands in signoff/pending. A binary DAC passes through any value
+between its old and new code while its groups cross, so no order of the
+groups bounds the excursion, and the design notes record the attempts so
+far. The DAC unit nodes never fall below 371.5 mV during the updates, so no
+group is ever left without a switch.
 
 .. figure:: settling.png
 
@@ -488,9 +502,10 @@ left without a switch.
 Supply current
 ~~~~~~~~~~~~~~
 
-11.74 mA at tt, 1.8 V and 2.6 GHz in the largest state, and 10.67 to
-12.29 mA over the four corners in the three bands in the same run. The
-figure is the bench's whole vdd source, reference included.
+12.78 mA at tt, 1.8 V and 2.6 GHz in the largest state, and 11.69 to
+13.43 mA over the four corners in the three bands in the same run, the most
+at ff_cold and 1.98 V, where the specification sets no limit. The figure is
+the bench's whole vdd source, reference included.
 
 Channel model
 -------------
@@ -523,61 +538,58 @@ through the update register in Icarus.
      - ff_cold 2.6
    * - Model RMS phase error (deg)
      - 3.5 at tt (project)
-     - 0.99
-     - 1.71
-     - 1.26
-     - 2.45
-     - 1.12
-     - 1.54
-     - 0.53
+     - 0.84
+     - 1.14
+     - 1.07
+     - 1.69
      - 1.11
+     - 1.28
+     - 0.36
+     - 0.67
    * - Agreement with the transistors (deg)
      - 1.0
-     - 0.12
-     - 0.04
-     - 0.06
-     - 0.09
-     - 0.21
-     - 0.05
-     - 0.15
-     - 0.01
+     - 0.20
+     - 0.14
+     - 0.20
+     - 0.03
+     - 0.26
+     - 0.20
+     - 0.36
+     - 0.22
    * - Agreement, sign(out) (deg)
      - 
-     - 0.01
      - 0.02
-     - 0.11
-     - 0.05
+     - 0.06
      - 0.14
-     - 0.11
-     - 0.36
-     - 0.19
+     - 0.12
+     - 0.21
+     - 0.22
+     - 0.28
+     - 0.14
    * - Largest single-state difference (deg)
      - 
-     - 0.75
-     - 0.47
-     - 0.49
-     - 0.21
-     - 0.66
-     - 0.50
-     - 0.97
-     - 0.60
+     - 0.85
+     - 0.69
+     - 0.59
+     - 0.42
+     - 0.76
+     - 0.61
+     - 1.07
+     - 0.74
    * - Array peak to null, worst over steering (dB)
      - reported
-     - 38.5
-     - 36.8
-     - 37.0
-     - 32.4
-     - 38.1
-     - 37.6
-     - 41.6
-     - 42.3
+     - 41.0
+     - 41.1
+     - 36.3
+     - 35.0
+     - 39.6
+     - 40.2
+     - 41.8
+     - 46.2
 
-The model holds the RMS figure within 0.21 deg everywhere and every single
-state within 0.97 deg. Before the sweep started settled it missed single
-states at 1.3 GHz by up to 2.6 deg and read low, and a probe showed the
-gain stage adding about 1 deg of phase that moved with the code. With the
-states settled that gap is gone (design notes). In the third band the model
-agrees within 0.54 deg (`make third-band`, commit c10142b).
+The model holds the RMS figure within 0.36 deg everywhere (ff_cold,
+1.3 GHz) and every single state within 1.07 deg. In the third band
+`make third-band` has not been run on the current circuit (see Third band).
 
 .. figure:: model_agreement.png
 
@@ -597,7 +609,8 @@ nulls), and its worst over steering angle is printed.
 
 .. figure:: array_pattern_third_band.png
 
-   The same in the third band (model, tt, 0.65 GHz, `make third-band`).
+   The same in the third band (model, tt, 0.65 GHz, `make third-band` on
+   the earlier circuit).
 
 Update register
 ---------------
@@ -634,7 +647,7 @@ extracted from it.
      - 1.789
    * - Worst hold slack (ns)
      - 0 or more
-     - 0.125
+     - 0.1245
    * - Routing violations
      - 0
      - 0
@@ -648,10 +661,24 @@ extracted from it.
 Layout
 ------
 
-The interpolator and the DAC unit array are drawn in common centroid with
-dummies and put back into every whole-channel bench as extracted netlists.
-Each has its own configuration with one row on the block alone, and both
-ended SIGNOFF PASS in the same run.
+Four blocks are drawn, each by one short Magic script, and put back into
+every whole-channel bench as extracted netlists: the polyphase filter, the
+limiter (one cell placed twice), the interpolator and the DAC unit array
+(one cell for both axes). Each has its own configuration of kind analog with
+rows on the block alone, and all four ended SIGNOFF PASS in the same run,
+with zero DRC errors and an LVS match.
+
+The polyphase filter is one arm cell placed four times by pure translation,
+top to bottom in ring order ip, qp, in, qn, with no mirror, so I and Q take
+the same routes. Each link runs on an m3 track between vss shields that
+spans the whole stack, so the link that wraps from qn back to ip is as long
+as the others. The drawn filter loses about 3.4 dB more than its schematic
+at 3.0 GHz, from the MIM bottom plates on the band twins' switch nodes and
+the equal-length tracks, and the limiters' pre-amplifier makes that up. The
+limiter's two pairs are cross-quads that share one row in each half, and
+the half that carries in_p, pre_p and out_p is the mirror image of the n
+half. Its tails are a few long fingers, because every extracted finger is a
+transistor in each whole-channel run.
 
 The interpolator's quads are split in halves across two rows, so every
 pair shares one centroid, with the Q half the mirror image of the I half.
@@ -664,7 +691,7 @@ array's centre. Group 1 has a single unit, which sits half a row pitch
 keep-alive nets have matched verticals over the centre column (14.4 fF
 each, and under 0.9 fF to b0 or b1).
 
-.. list-table::
+.. list-table:: Same run
    :header-rows: 1
 
    * - Block
@@ -672,16 +699,49 @@ each, and under 0.9 fF to b0 or b1).
      - Row
      - Worst
      - Limit
+   * - polyphase
+     - 28330.1
+     - I/Q phase error, worst of the six band edges
+     - 0.86 deg (ss_hot)
+     - 1.0 deg
+   * - polyphase
+     - 
+     - The same, mean plus 3 sigma of 10 mismatch samples at tt
+     - 0.79 deg
+     - 1.0 deg
+   * - polyphase
+     - 
+     - Q against I amplitude, worst of the six band edges
+     - 0.28 dB (ss_hot)
+     - 0.5 dB
+   * - iq_limiter
+     - 1829.2
+     - AM-PM at the filter's nominal level, 3.0 GHz
+     - 0.21 deg/dB (ss_cold)
+     - 0.6 deg/dB
    * - interpolator
      - 1288.6
      - I/Q quadrature error of the drawn quads
-     - 0.026 deg
+     - 0.026 deg (ss_hot)
      - 1.0 deg
+   * - interpolator
+     - 
+     - I/Q gain error (stretch)
+     - 0.0036 dB (ss_hot)
+     - 0.1 dB
    * - dac_array
      - 2579.5
-     - weight error of each group and keep-alive output
-     - 0.018%
+     - Weight error of each group and keep-alive output
+     - 0.018% (ff_cold)
      - 1.0%
+
+.. figure:: polyphase_layout.png
+
+   Polyphase filter.
+
+.. figure:: iq_limiter_layout.png
+
+   Limiter, one axis.
 
 .. figure:: interpolator_layout.png
 
@@ -708,10 +768,10 @@ signoff, and each was caught in the same run.
      - 20 states
    * - The same swap
      - model_phase_rms_low (the model, at 1.3 GHz)
-     - 8.35 deg
+     - 8.39 deg
    * - Edge-rate cap a hundred times its value
      - settling_tt (a copy of settling at tt, 1.3 GHz)
-     - 27.6 ns
+     - 30 ns
    * - Strobe applied on its level, not its rising edge
      - logic_bench
      - 10750 failures
@@ -722,15 +782,21 @@ signoff, and each was caught in the same run.
 Open items
 ----------
 
-These stand in signoff/pending:
+One row stands in signoff/pending:
 
-- The excursion of the 31 to 9 update (project row settle_glitch), up to
-  14.16 deg against 11.25 at ss_hot, 2.6 GHz, with the routed arrivals. A
-  binary DAC passes through any value between its old and new code while
-  its groups cross, whatever their order. Segmenting the upper bits into
-  equal units and then sequencing the axes changes the DAC and the register,
-  and is not built.
+- The update excursion over the LO cycle (settle_glitch_lo_phase). The
+  project's row settle_glitch is met at the settle bench's one point of the
+  LO cycle, at most 7.86 deg against 11.25. At other points the same
+  updates exceed 11.25 deg at ss_hot and ss_cold, 1.3 GHz, and no bench
+  moves the updates over the LO cycle yet. The register change that the
+  design notes name as the candidate (new bits set on the strobe edge, the
+  old ones cleared an edge later) is not built.
 
-The plots are made by `scripts/datasheet_plots.py` from the run's own output
-folders and the outputs of `make bands` and `make third-band`, and the
-layout plots by `layout/plot.py` from the built GDS.
+The row is the project's own and names no check of signoff, so the
+channel's configuration still ends SIGNOFF PASS.
+
+The plots of the states, the settling, the model's agreement and the array
+pattern at 2.6 GHz are made by the plot functions of
+`scripts/datasheet_plots.py` from the CI run's output folder. The plots of the three bands and of the third band's
+array pattern come from `make bands` and `make third-band` on the earlier
+circuit, and the layout plots from `layout/plot.py` on the built GDS.

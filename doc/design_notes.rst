@@ -166,7 +166,7 @@ Decisions taken on unsettled figures
      starts, and still hold.
    - The stretch rows were missed at ss_hot in both bands and at ss_cold,
      1.3 GHz. Settled, the stretch is met at every corner in the low band
-     and missed at ss_hot, 2.6 GHz (README).
+     and missed at ss_hot, 2.6 GHz (clean-clone run of 4760ba4).
 
 Sweep at 32 steps a period
    The longer start-up took every sweep state from about 260 to 420 steps at
@@ -386,8 +386,9 @@ LO drive range, attempts
       against 3.1, and 0.57 V on its tail node at tt) and the buffer at
       196 ohm, everything drawn: 3.27 deg at ss_hot, 2.6 GHz, -6 dBm, with
       169 mV at the gates, and 2.74 deg (3.16 deg for sign(out)) at ff_cold,
-      0.65 GHz, +6 dBm. This is the design. `make drive` has its whole grid
-      (README).
+      0.65 GHz, +6 dBm. This is the design, with the pre-amplifier's split
+      tails below. `make drive` runs the whole grid, whose figures are not
+      recorded in these documents.
 
 The drawn filter's internal nodes
    The first drawing ran each link on a full-height m3 track between vss
@@ -508,19 +509,22 @@ The excursion follows the order in which the axes move (open)
    dump bits late 1.8, dump bits early 18.4, group 8 late 17.0. On 31 to 9,
    I moving first takes the vector past (-3, -3). With each bit's rising and
    falling arrival from the routed register (spread 0.21 ns, slow corner)
-   the present design gives 1.6 to 15.3 deg over the eight corner and band
-   runs, over 11.25 at ss_hot and tt, 1.3 GHz. Three changes to the steering
-   driver were tried with an earlier set of arrivals, each over the four
-   corners: a pull-up of half the width gave 11.2 deg at worst, a quarter
-   width 32.7 deg (ss_cold, 1.3 GHz), the edge-rate cap doubled 13.4 deg, and
-   half the pull-up with 1.5 times the cap 12.5 deg. None holds once the
-   arrivals move by tens of picoseconds, so the driver stays as it was and
-   the row stands in `signoff/pending`. The second review worked all 960
-   updates under 180 deg and found that updates of 9 to 15 steps leave the
-   arc under any split of the group currents, so a register that sets the
-   new bits on the strobe edge and clears the old ones an edge later, with
-   long updates through a midpoint code, is the candidate. It changes the
-   architecture and costs settling time, and is not built.
+   the design of that time gave 1.6 to 15.3 deg over the eight corner and
+   band runs, over 11.25 at ss_hot and tt, 1.3 GHz. Three changes to the
+   steering driver were tried with an earlier set of arrivals, each over the
+   four corners: a pull-up of half the width gave 11.2 deg at worst, a
+   quarter width 32.7 deg (ss_cold, 1.3 GHz), the edge-rate cap doubled 13.4
+   deg, and half the pull-up with 1.5 times the cap 12.5 deg. None holds
+   once the arrivals move by tens of picoseconds, so the driver stays as it
+   was. The current circuit meets the row at the settle bench's one point of
+   the LO cycle (7.86 deg at worst, clean-clone run of 36a7375), and the
+   excursion over the LO cycle stands in `signoff/pending`. The second
+   review worked all 960 updates under 180 deg and found that updates of 9
+   to 15 steps leave the arc under any split of the group currents, so a
+   register that sets the new bits on the strobe edge and clears the old
+   ones an edge later, with long updates through a midpoint code, is the
+   candidate. It changes the architecture and costs settling time, and is
+   not built.
 
 Unit nodes through the updates
    Both reviews of the register change asked whether a group is ever left

@@ -302,9 +302,9 @@ load, and each bit's rising and falling arrival.
      - Open. Three driver changes and two register changes are in the design
        notes. The proposed fix, new bits set on the strobe edge and old bits
        cleared an edge later with long updates through a midpoint code, is an
-       architecture change and is not built. The row stands in
-       signoff/pending with its figures.
-     - settle glitch_deg (project row settle_glitch, pending)
+       architecture change and is not built. The excursion over the LO
+       cycle stands in signoff/pending.
+     - settle glitch_deg (project row settle_glitch)
    * - 26
      - moderate
      - The synchronised reset asserts at any time and fed the load of plain
@@ -408,16 +408,15 @@ from the first reading and rows 35 to 39 from the second.
        are recorded in the README. The settling fault sits on a one-run row
        (settling_tt, tt, 1.3 GHz) instead of eight runs, and the DAC slip's
        two faults on one-run copies of function_tt and model_phase_rms.
-     - README: 28 min 43 s and 173.5 CPU-minutes for the clean-clone run of
-       4760ba4
+     - README (time and CPU of the clean-clone run)
    * - 35
      - serious
      - A binary DAC passes through any value between its old and new code
        while its groups cross, so moving one axis at a time cannot bound the
        excursion (2 to 3 can pass Q anywhere from 0 to 14).
      - Withdrawn from this step. The settle sequence gains the major carry
-       2 to 3, and the excursion row stays in signoff/pending until the DAC
-       is segmented.
+       2 to 3. The excursion over the LO cycle stays in signoff/pending
+       (row 45).
      - settle glitch_deg (settle_glitch)
    * - 36
      - serious
@@ -495,7 +494,7 @@ Five faults held.
        Everything drawn, the same case reads 3.27 deg with every state on
        target (design notes). The filter's Q/I ratio is now a row; its
        gain is printed by its bench at every band edge.
-     - `make drive` with every block drawn (README); polyphase iq_ratio
+     - `make drive` (its figures are not recorded); polyphase iq_ratio
    * - 41
      - moderate
      - The revision counted 10 new MOS, but the benches simulate extracted
@@ -541,3 +540,25 @@ Five faults held.
        derived from it (0.6 deg/dB); both configurations run ss_cold, and
        the limiter's bench drives it at the drawn filter's own level.
      - polyphase iq_ratio; iq_limiter am_pm at four corners
+
+Review of the settle bench's timing
+-----------------------------------
+
+A later reading of the settle bench against the LO found one fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 40 30 27
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Covered by
+   * - 45
+     - moderate
+     - The bench's register clock divides the LO, so updates land at one
+       point of its cycle. Elsewhere they exceed 11.25 deg at ss_hot and
+       ss_cold, 1.3 GHz.
+     - None built. The documents say so.
+     - signoff/pending
