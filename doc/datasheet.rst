@@ -784,13 +784,10 @@ Open items
 
 One row stands in signoff/pending:
 
-- The update excursion over the LO cycle (settle_glitch_lo_phase). The
-  project's row settle_glitch is met at the settle bench's one point of the
-  LO cycle, at most 7.86 deg against 11.25. At other points the same
-  updates exceed 11.25 deg at ss_hot and ss_cold, 1.3 GHz, and no bench
-  moves the updates over the LO cycle yet. The register change that the
-  design notes name as the candidate (new bits set on the strobe edge, the
-  old ones cleared an edge later) is not built.
+- The update excursion over the LO cycle (settle_glitch_lo_phase, see
+  Settling). The register change that the design notes name as the
+  candidate (new bits set on the strobe edge, the old ones cleared an edge
+  later) is not built.
 
 The row is the project's own and names no check of signoff, so the
 channel's configuration still ends SIGNOFF PASS.
