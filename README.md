@@ -329,7 +329,9 @@ A whole `.ci/run` in a clean clone of commit 36a7375 took 22 min 9 s on
 (the flow took 164 s of it) and the script tests beside it, 16.7 min to the
 channel's rows with the four drawn blocks' configurations beside them, and
 2.5 min to the channel's four planted faults. On 2 cores the same CPU time
-needs at least 71 minutes. CI runs the third band's sweep at every corner
+needs at least 71 minutes. The run of commit 1143777, which adds only the
+documents, took 20 min 45 s and 137.4 CPU-minutes (8162 s user, 83 s system)
+and gave the same figures. CI runs the third band's sweep at every corner
 and its settling at tt and ss_hot, and leaves its mismatch run, its model
 and its settling at ss_cold and ff_cold to `make third-band` and
 `make bands`.
